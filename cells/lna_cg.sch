@@ -1,0 +1,80 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {M1 common gate, 1.23 mA at gm/ID 12.4,
+gm + gmb 16.7 mS for the 50 ohm match} 820 -40 0 0 0.3 0.3 {}
+T {R_d 250 ohm, V(y) about 0.89 V} 820 -200 0 0 0.3 0.3 {}
+T {R_B 200 ohm, V(x) about 0.25 V} 820 130 0 0 0.3 0.3 {}
+T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
+T {bypass 1.35 pF,
+21 ohm at 5.5 GHz} 140 110 0 0 0.3 0.3 {}
+N 120 -260 620 -260 {lab=vdd}
+N 120 260 360 260 {lab=vss}
+N 360 260 620 260 {lab=vss}
+N 620 -260 620 -200 {lab=vdd}
+N 620 -140 620 -60 {lab=y}
+N 620 -60 620 -30 {lab=y}
+N 620 -60 740 -60 {lab=y}
+N 620 30 620 80 {lab=x}
+N 620 80 620 130 {lab=x}
+N 620 80 740 80 {lab=x}
+N 620 190 620 260 {lab=vss}
+N 620 0 700 0 {lab=vss}
+N 360 -190 360 -160 {lab=vg1}
+N 290 -190 360 -190 {lab=vg1}
+N 360 -100 360 0 {lab=g1}
+N 360 0 580 0 {lab=g1}
+N 360 0 360 40 {lab=g1}
+N 360 100 360 260 {lab=vss}
+C {ipin.sym} -200 -260 0 0 {name=p1 lab=x}
+C {opin.sym} -200 -230 0 0 {name=p2 lab=y}
+C {ipin.sym} -200 -200 0 0 {name=p3 lab=vg1}
+C {iopin.sym} -200 -170 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 -140 0 0 {name=p5 lab=vss}
+C {lab_pin.sym} 120 -260 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 260 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1
+l=0.13u
+w=120u
+ng=48
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 620 -170 0 0 {name=RD
+w=5u
+l=4.54u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RB
+w=10u
+l=7.4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 740 -60 0 1 {name=l3 sig_type=std_logic lab=y}
+C {lab_pin.sym} 740 80 0 1 {name=l4 sig_type=std_logic lab=x}
+C {lab_pin.sym} 700 0 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 360 -130 0 0 {name=RG1
+w=0.5u
+l=10u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CG1
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 290 -190 0 0 {name=l6 sig_type=std_logic lab=vg1}
+C {lab_pin.sym} 480 0 0 1 {name=l7 sig_type=std_logic lab=g1}

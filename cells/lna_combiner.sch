@@ -1,0 +1,126 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {R_L 115 ohm sets the gain,
+I_L R_L about 0.53 V} 1000 -290 0 0 0.3 0.3 {}
+T {M4 cascode at 4.6 mA, holds s at low
+impedance so Cgd2 is not multiplied at x} 1000 -70 0 0 0.3 0.3 {}
+T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
+T {bypass 1.35 pF,
+21 ohm at 5.5 GHz} 140 20 0 0 0.3 0.3 {}
+T {bleed 150 ohm carries 5.5 mA of I2 + I3,
+so R_L can be larger} 1000 60 0 0 0.3 0.3 {}
+T {M3 1.7 mA, gm3 12.9 mS,
+sized with R_d for the cancelling} 780 330 0 0 0.3 0.3 {}
+T {C_c3 0.94 pF, over 10 C_in3
+(k3 about 0.94 at 5.5 GHz)} 20 380 0 0 0.3 0.3 {}
+T {R_g3 5.2 kOhm, at least 5 kOhm} 380 380 0 0 0.3 0.3 {}
+N 120 -340 620 -340 {lab=vdd}
+N 620 -340 860 -340 {lab=vdd}
+N 120 500 620 500 {lab=vss}
+N 620 -340 620 -270 {lab=vdd}
+N 620 -210 620 -60 {lab=rfout}
+N 620 -60 620 -30 {lab=rfout}
+N 620 -60 740 -60 {lab=rfout}
+N 620 0 700 0 {lab=vss}
+N 360 -190 360 -160 {lab=vb4}
+N 290 -190 360 -190 {lab=vb4}
+N 360 -100 360 0 {lab=g4}
+N 360 0 580 0 {lab=g4}
+N 360 0 360 40 {lab=g4}
+N 360 100 360 130 {lab=vss}
+N 360 130 440 130 {lab=vss}
+N 620 30 620 160 {lab=s}
+N 620 160 620 310 {lab=s}
+N 620 160 860 160 {lab=s}
+N 860 30 860 160 {lab=s}
+N 860 -340 860 -30 {lab=vdd}
+N 620 370 620 500 {lab=vss}
+N 620 340 700 340 {lab=vss}
+N 130 200 200 200 {lab=y}
+N 360 170 360 200 {lab=vb3}
+N 290 170 360 170 {lab=vb3}
+N 200 260 200 340 {lab=g3}
+N 200 340 360 340 {lab=g3}
+N 360 260 360 340 {lab=g3}
+N 360 340 580 340 {lab=g3}
+C {ipin.sym} -200 -340 0 0 {name=p1 lab=y}
+C {ipin.sym} -200 -310 0 0 {name=p2 lab=s}
+C {opin.sym} -200 -280 0 0 {name=p3 lab=rfout}
+C {ipin.sym} -200 -250 0 0 {name=p4 lab=vb3}
+C {ipin.sym} -200 -220 0 0 {name=p5 lab=vb4}
+C {iopin.sym} -200 -190 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -200 -160 0 0 {name=p7 lab=vss}
+C {lab_pin.sym} 120 -340 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 500 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 620 -240 0 0 {name=RL
+w=30u
+l=13u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 740 -60 0 1 {name=l3 sig_type=std_logic lab=rfout}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4
+l=0.13u
+w=100u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 700 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 360 -130 0 0 {name=RG4
+w=0.5u
+l=10u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CG4
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 290 -190 0 0 {name=l5 sig_type=std_logic lab=vb4}
+C {lab_pin.sym} 480 0 0 1 {name=l6 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 440 130 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 160 0 1 {name=l8 sig_type=std_logic lab=s}
+C {sg13g2_pr/rppd.sym} 860 0 0 0 {name=RBL
+w=10u
+l=5.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M3
+l=0.13u
+w=36u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 700 340 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 230 0 0 {name=CC3
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 130 200 0 0 {name=l10 sig_type=std_logic lab=y}
+C {sg13g2_pr/rppd.sym} 360 230 0 0 {name=RG3
+w=0.5u
+l=10u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 290 170 0 0 {name=l11 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 480 340 0 1 {name=l12 sig_type=std_logic lab=g3}
