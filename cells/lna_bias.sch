@@ -16,8 +16,8 @@ V_SD - V_DSAT 0.11 V at slow_cold} 1470 -490 0 0 0.25 0.25 {}
 T {MR1: copies M1 at 1/24
 (120u ng=48 to 5u ng=2).
 I1 = 24 x 49 uA = 1.22 mA} 1470 -230 0 0 0.25 0.25 {}
-T {RB1: R_B x 24 = 4.78 kohm (R_B is 10u x 7.4u).
-l is 24 x 7.4u plus 6.2u for the contact ends,
+T {RB1: R_B x 24 = 5.4 kohm (R_B is 10u x 8.4u).
+l is 24 x 8.4u plus 6.2u for the contact ends,
 which do not scale. vg1 = I1 R_B + V_GS1} 1470 -50 0 0 0.25 0.25 {}
 T {MP2: 72 fingers, 117 uA} 2170 -490 0 0 0.25 0.25 {}
 T {MC2: copies M4 at its density
@@ -47,8 +47,9 @@ dominant pole of the vb4 loop} 3170 -130 0 0 0.25 0.25 {}
 T {RS: 13.3 kohm, 26 uA x RS = 0.34 V,
 so V(S) = 0.36 V, 0.12 V above
 V_DSAT of M2 at typical} 3670 -50 0 0 0.25 0.25 {}
-T {MP5: 4 fingers, 6 uA pull-up for vb4.
-It runs short of V_SD as vb4 nears vdd,
+T {MP5: 16 fingers, 25 uA pull-up for vb4,
+so that vb4 charges the 3 pF bypass of M4
+within about 150 ns at power-up. It runs short of V_SD as vb4 nears vdd,
 which is harmless because no copy
 depends on its current} 4370 -490 0 0 0.25 0.25 {}
 T {MF: follower from sense to vb4,
@@ -192,7 +193,7 @@ C {lab_pin.sym} 1400 -220 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 -320 0 0 {name=l12 sig_type=std_logic lab=vg1}
 C {sg13g2_pr/rppd.sym} 1320 60 0 0 {name=RB1
 w=10u
-l=183.8u
+l=207.8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -308,8 +309,8 @@ m=1}
 C {lab_pin.sym} 3520 -30 0 0 {name=l38 sig_type=std_logic lab=s4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -480 0 0 {name=MP5
 l=0.5u
-w=20u
-ng=4
+w=80u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}

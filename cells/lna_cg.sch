@@ -7,10 +7,11 @@ E {}
 T {M1 common gate, 1.23 mA at gm/ID 12.4,
 gm + gmb 16.7 mS for the 50 ohm match} 820 -40 0 0 0.3 0.3 {}
 T {R_d 250 ohm, V(y) about 0.89 V} 820 -200 0 0 0.3 0.3 {}
-T {R_B 200 ohm, V(x) about 0.25 V} 820 130 0 0 0.3 0.3 {}
+T {R_B 225 ohm, V(x) about 0.27 V,
+vg1 under vdd - 0.15 V at slow_cold} 820 130 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
-T {bypass 1.35 pF,
-21 ohm at 5.5 GHz} 140 110 0 0 0.3 0.3 {}
+T {bypass 3 pF,
+10 ohm at 5.5 GHz} 140 110 0 0 0.3 0.3 {}
 N 120 -260 620 -260 {lab=vdd}
 N 120 260 360 260 {lab=vss}
 N 360 260 620 260 {lab=vss}
@@ -53,7 +54,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RB
 w=10u
-l=7.4u
+l=8.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -72,8 +73,8 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CG1
 model=cap_cmim
-w=30u
-l=30u
+w=45u
+l=45u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 290 -190 0 0 {name=l6 sig_type=std_logic lab=vg1}

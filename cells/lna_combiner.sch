@@ -9,8 +9,8 @@ I_L R_L about 0.53 V} 1000 -290 0 0 0.3 0.3 {}
 T {M4 cascode at 4.6 mA, holds s at low
 impedance so Cgd2 is not multiplied at x} 1000 -70 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
-T {bypass 1.35 pF,
-21 ohm at 5.5 GHz} 140 20 0 0 0.3 0.3 {}
+T {bypass 3 pF,
+10 ohm at 5.5 GHz} 140 20 0 0 0.3 0.3 {}
 T {bleed 150 ohm carries 5.5 mA of I2 + I3,
 so R_L can be larger} 1000 60 0 0 0.3 0.3 {}
 T {M3 1.7 mA, gm3 12.9 mS,
@@ -83,8 +83,8 @@ b=0
 m=1}
 C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CG4
 model=cap_cmim
-w=30u
-l=30u
+w=45u
+l=45u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 290 -190 0 0 {name=l5 sig_type=std_logic lab=vb4}

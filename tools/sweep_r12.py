@@ -19,7 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "xschem"
 OUT = ROOT / "build" / "sweep"
 
-WIDTH_FACTORS = (0.75, 1.0, 1.33, 1.67)
+WIDTH_FACTORS = (0.75, 1.0, 1.15, 1.33, 1.67)
 LOAD_LENGTHS_UM = (11.0, 13.0, 15.0)
 
 # instance, file, and the finger width that keeps ng whole
@@ -28,8 +28,8 @@ M2_FEEDER = ("XMP2", "lna_bias.spice", 5.0)
 LOAD = ("XRL", "lna_combiner.spice")
 
 COLUMNS = [("m2_gm_id", "M2 gm/ID (1/V)"), ("i_m2_ma", "I2 (mA)"), ("gain_min_db", "gain min (dB)"),
-           ("gain_6g_db", "gain 6 GHz (dB)"), ("s11_max_db", "S11 max (dB)"), ("nf_max_db", "NF max (dB)"),
-           ("share_m2", "M2 share of F-1"), ("share_rl", "R_L share of F-1"), ("supply_ma", "supply (mA)")]
+           ("flatness_db", "flatness (dB)"), ("s11_max_db", "S11 max (dB)"), ("nf_max_db", "NF max (dB)"),
+           ("share_m2", "M2 share of F-1"), ("share_rl", "R_L share of F-1"), ("margin_m4", "M4 V_DS - V_DSAT (V)"), ("supply_ma", "supply (mA)")]
 
 
 def instance_value(text, name, key):
@@ -72,9 +72,11 @@ def run_point(folder):
         command = ["signoff", "sim", "signoff/lna.toml", bench, "--corner", "typical", "-j", "1",
                    "-D", f"netlists={folder.relative_to(ROOT)}", "--out", str((folder / bench).relative_to(ROOT))]
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+        # signoff sim exits 1 when a row is missed, so only the printed figures count
         printed = re.search(rf"(?m)^{bench} typical: (.*)$", run.stdout)
-        if run.returncode or not printed:
-            notes.append(f"{bench} gave no figures (exit {run.returncode})")
+        if not printed:
+            last = (run.stdout + run.stderr).strip().splitlines()[-1:] or ["no output"]
+            notes.append(f"{bench} printed no figures ({last[0][:80]})")
             continue
         figures |= {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", printed[1])}
         notes += [line.strip() for line in run.stdout.splitlines() if "out of window" in line]
@@ -84,7 +86,7 @@ def run_point(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--table", default=str(ROOT / "doc" / "sweep_r12.md"))
-    parser.add_argument("-j", type=int, default=4, help="points run at once")
+    parser.add_argument("-j", type=int, default=2, help="points run at once")
     args = parser.parse_args()
     if not BUILT.is_dir():
         raise SystemExit("sweep: build the netlists first (make netlists)")
