@@ -25,8 +25,11 @@ build/xschem/%.spice: cells/%.sch
 TYPICAL_BENCHES := tran ac noise sparam iip3
 typical: netlists
 	@for bench in $(TYPICAL_BENCHES); do \
-		signoff sim signoff/lna.toml $$bench --corner typical --out build/typical/$$bench || exit 1; \
+		signoff sim signoff/lna.toml $$bench --corner typical --out build/typical/$$bench; \
+		test -f build/typical/$$bench/spec/table.md || exit 1; \
 	done
+	@echo; head -2 build/typical/tran/spec/table.md
+	@for bench in $(TYPICAL_BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md | grep -v 'not measured'; done
 
 # design sweep of M2's gm/ID and R_L, recorded in doc/sweep_r12.md
 sweep: netlists

@@ -17,8 +17,9 @@ if $bias_ok eq 1
   set y_op = "$&bias_y"
   set s_op = "$&bias_s"
 
-  * The slowest bias time constant is R_g2 C_c2 (about 28 ns), so the windows
-  * start 400 ns after the ramp. Steps of 3 ps (1/60 of a period) keep the
+  * The slowest settling is vb4 slewing the 3 pF bypass of M4 (about 150 ns
+  * after the ramp), then R_g2 C_c2 (about 28 ns), so the windows start 400 ns
+  * after the ramp. Steps of 3 ps (1/60 of a period) keep the
   * damping of gear within 0.03 dB of the ac gain, where 6 ps lost 0.09 dB.
   save v(vdd) i(vdd) v(rfin) v(rfout) v(xdut.xcore.y) v(xdut.xcore.s)
   tran 1p 525n 455n 3p

@@ -13,7 +13,7 @@ path, and k2 is about 0.9, so the gain is nearer 1.4 gm2 R_L. With the full curr
 a larger R_L leaves no room for M4 at 1.2 V.
 
 Fix: an rppd bleed of about 146 ohm from vdd into S carries about 5.5 mA of I2, so M4 and
-R_L carry only about 4.6 mA, and R_L rises to about 114 ohm. The bleed is a resistor rather
+R_L carry only about 4.6 mA, and R_L rises to about 115 ohm. The bleed is a resistor rather
 than the plan's PMOS, because a PMOS bleed of the same current added 0.15 to 0.19 to F - 1
 against 0.08 for the resistor. The price is that the bleed current falls with vdd, which
 costs headroom for M4 at 1.08 V.
@@ -26,3 +26,35 @@ the coupler and the wire Y carries about 100 fF against the 80 fF budget. v(Y)/v
 1 to 6 GHz. No fix in this step: a narrower M1 at higher current density raises V(rfin) or
 needs a smaller R_B, and both cost more noise than they save. The design sweep keeps this
 trade in view.
+
+## vb4 still slewing at the transient's gain window
+
+In the first bias, vb4 came from a PMOS follower with a 6 uA pull-up, and that current alone
+charged the bypass of M4 through R_g4. The tran bench found V(S) at 0.14 V at the start of its
+gain window against 0.36 V at the operating point, and withheld its figures. The ramp had
+ended 400 ns earlier, which is ten times the slowest RC of the bias, but the start-up was
+slew-limited rather than RC-limited.
+
+Fix: the pull-up carries 25 uA, so vb4 settles about 150 ns after the ramp. The bench's check
+now agrees within 0.1 mV at typical.
+
+## Gain, flatness and NF at the slow corner
+
+At ss, 1.08 V and 85 C the loop that sets vb4 reaches vdd, V(S) falls to 0.29 V, and M4 sits
+0.06 V into triode. Gain falls to 10.3 dB and NF rises to 5.6 dB. Two attempts so far, both
+schematic runs of the ac and noise benches at slow:
+
+1. M4 widened from 100 um to 150 um, with its copies in the bias widened to hold the current
+   density. V(S) rose to 0.32 V, but V(rfout) fell and M4 stayed 0.09 V into triode. Gain
+   fell to 9.9 dB.
+2. M4 widened to 200 um the same way. Gain fell to 9.3 dB.
+
+The cause is the drop I_L R_L of 0.59 V at 1.08 V with wcs resistors, together with the bleed
+current, which falls with vdd. Not fixed in this step. The rows gain, function, nf, flatness
+and the mismatch yield stay open at slow.
+
+## R_B of 250 ohm
+
+R_B = 250 ohm with R_d = 300 ohm lowered NF at typical by 0.2 dB, but put vg1 at 0.925 V at
+slow_cold against its 0.93 V budget. R_B is 225 ohm instead, which gives vg1 = 0.90 V there
+and costs 0.1 dB of NF against the 250 ohm point.
