@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {M1 common gate, 1.23 mA at gm/ID 12.4,
+T {M1 common gate, 1.2 mA at gm/ID 12.4,
 gm + gmb 16.7 mS for the 50 ohm match} 820 -40 0 0 0.3 0.3 {}
 T {R_d 250 ohm, V(y) about 0.89 V} 820 -200 0 0 0.3 0.3 {}
 T {R_B 225 ohm, V(x) about 0.27 V,
