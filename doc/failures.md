@@ -58,3 +58,23 @@ and the mismatch yield stay open at slow.
 R_B = 250 ohm with R_d = 300 ohm lowered NF at typical by 0.2 dB, but put vg1 at 0.925 V at
 slow_cold against its 0.93 V budget. R_B is 225 ohm instead, which gives vg1 = 0.90 V there
 and costs 0.1 dB of NF against the 250 ohm point.
+
+## Typical budgets for gain at 6 GHz, S11 and power
+
+The plan's typical budgets were at least 13.5 dB of gain at 6 GHz, S11 at most -8 dB and at
+most 13 mW. The design gives 12.67 dB, -7.70 dB and 14.2 mW (`signoff run`, schematic). The
+three pull against each other and against NF, and each was tried:
+
+- S11. Narrowing M2 to gm/ID 7.1 (162.5 um, same current) gave -8.12 dB at typical, but cost
+  0.2 dB of gain and 0.05 dB of NF at typical, and 0.3 dB of gain and 0.1 dB of NF at slow,
+  where those rows already miss. The design keeps M2 at 180 um, and S11 keeps 0.5 dB of
+  margin on its -7 dB row at every corner.
+- Power. Cutting I2 to 7.2 mA brings the supply to 12.7 mW, but costs 0.2 dB of gain and
+  0.1 dB of NF. The power row allows 20 mW, so the current stays.
+- Gain at 6 GHz. The sweep (`doc/sweep_r12.md`) reaches 13.5 dB only with M2 at gm/ID 9,
+  where S11 is -6 dB. The rppd bleed shunts about 12 % of the signal current at S, which is
+  1.2 dB: an ideal current source in its place gave 14.4 dB at 6 GHz and 4.15 dB of NF. A
+  PMOS source with rppd degeneration, sized for the same 5.4 mA, recovers only 0.2 to 0.5 dB
+  of gain and adds 0.08 to 0.23 to F - 1 with its own noise and the capacitance of its drain
+  on S, so NF rose to 4.6 to 4.9 dB in every size tried (60 to 400 um, L of 0.13 to 0.5 um).
+  The resistor stays.
