@@ -72,9 +72,9 @@ three pull against each other and against NF, and each was tried:
 - Power. Cutting I2 to 7.2 mA brings the supply to 12.7 mW, but costs 0.2 dB of gain and
   0.1 dB of NF. The power row allows 20 mW, so the current stays.
 - Gain at 6 GHz. The sweep (`doc/sweep_r12.md`) reaches 13.5 dB only with M2 at gm/ID 9,
-  where S11 is -6 dB. The rppd bleed shunts about 12 % of the signal current at S, which is
+  where S11 is -6 dB. The rppd bleed shunts about 13 % of the signal current at S, which is
   1.2 dB: an ideal current source in its place gave 14.4 dB at 6 GHz and 4.15 dB of NF. A
   PMOS source with rppd degeneration, sized for the same 5.4 mA, recovers only 0.2 to 0.5 dB
-  of gain and adds 0.08 to 0.23 to F - 1 with its own noise and the capacitance of its drain
-  on S, so NF rose to 4.6 to 4.9 dB in every size tried (60 to 400 um, L of 0.13 to 0.5 um).
+  of gain and adds 0.08 to 0.24 to F - 1 with its own noise and the capacitance of its drain
+  on S, so NF rose to 4.6 to 5.1 dB in every size tried (60 to 400 um, L of 0.13 to 0.5 um).
   The resistor stays.
