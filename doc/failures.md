@@ -1,11 +1,14 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
-schematic simulations at the typical corner unless an entry says otherwise.
+schematic simulations at the typical corner unless an entry says otherwise. Some early runs
+simulated the RF core alone with ideal bias voltages in place of lna_bias, outside the
+project's benches, and their entries say so. The others ran the project's benches through
+`signoff sim` on copies of the netlists with the sizes named.
 
 ## Gain short by 3 dB with R_L at 60 ohm
 
-The first cut took R_L near 60 ohm with the whole of I2 + I3 (about 8 mA) through it, as the
+Core alone with ideal bias voltages. The first cut took R_L near 60 ohm with the whole of I2 + I3 (about 8 mA) through it, as the
 plan's current budget had it. Gain from the pin was 9.6 dB at 1 GHz and 7.8 dB at 6 GHz, and
 V(S) sat 30 mV above V_DSAT of M2. The plan's gain estimate of 2 gm2 R_L holds only with
 R_B open and a lossless coupler: with R_B = 200 ohm the M3 path adds about 0.55 of the M2
@@ -20,7 +23,7 @@ costs headroom for M4 at 1.08 V.
 
 ## Capacitance at Y over its budget
 
-M1 alone puts about 70 fF of C_gd on Y (0.58 fF/um at L = 0.13 um, W = 120 um), so with M3,
+Core alone with ideal bias voltages. M1 alone puts about 70 fF of C_gd on Y (0.58 fF/um at L = 0.13 um, W = 120 um), so with M3,
 the coupler and the wire Y carries about 100 fF against the 80 fF budget. v(Y)/v(X) lags by
 8 degrees at 1 GHz and 40 degrees at 6 GHz, and the gain of the M3 path falls by 2 dB across
 1 to 6 GHz. No fix in this step: a narrower M1 at higher current density raises V(rfin) or
@@ -73,7 +76,7 @@ three pull against each other and against NF, and each was tried:
   0.1 dB of NF. The power row allows 20 mW, so the current stays.
 - Gain at 6 GHz. The sweep (`doc/sweep_r12.md`) reaches 13.5 dB only with M2 at gm/ID 9,
   where S11 is -6 dB. The rppd bleed shunts about 13 % of the signal current at S, which is
-  1.2 dB: an ideal current source in its place gave 14.4 dB at 6 GHz and 4.15 dB of NF. A
+  1.2 dB: in the core alone with ideal bias voltages, an ideal current source in its place gave 14.4 dB at 6 GHz and 4.15 dB of NF. A
   PMOS source with rppd degeneration, sized for the same 5.4 mA, recovers only 0.2 to 0.5 dB
   of gain and adds 0.08 to 0.24 to F - 1 with its own noise and the capacitance of its drain
   on S, so NF rose to 4.6 to 5.1 dB in every size tried (60 to 400 um, L of 0.13 to 0.5 um).
