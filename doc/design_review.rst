@@ -53,7 +53,7 @@ every corner; tests are in ``tests/`` and run by ``make test``.
      - minor
      - With ro1 the common-gate input is about 81 ohm, and 58 ohm with R_B.
      - gm1 + gmb1 is set from the match with ro1 and R_B included.
-     - ac bench: ``rin_1g_ohm`` (54 ohm at typical).
+     - ac bench: ``rin_1g_ohm`` (53 ohm at typical).
    * - R6
      - blocker
      - With M4's gate at vdd, V_DS4 = V_GS4 - I_L R_L vanishes at slow.
