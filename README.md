@@ -62,10 +62,9 @@ The schematics are hand-drawn in xschem with the kit's symbols and are netlisted
 
 ## Results
 
-Schematic figures, with estimated wire loads, from `signoff run signoff/lna.toml --only spec`
-on the final design of this step (the same benches that CI runs whole). No layout is
-extracted yet, so no figure here is from an extracted layout, and no real-number model
-exists yet.
+Schematic figures, with estimated wire loads, from the whole `signoff run signoff/lna.toml`
+that `bash .ci/run` makes on a clean clone of this design. No layout is extracted yet, so
+no figure here is from an extracted layout, and no real-number model exists yet.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
