@@ -83,7 +83,9 @@ every corner; tests are in ``tests/`` and run by ``make test``.
      - vg1 = V(rfin) + V_GS1 reaches 1.03 V at slow_cold, and the PMOS feeding the M1 replica
        runs out of headroom.
      - I1 near 1.2 mA, R_B = 225 ohm so V(rfin) is about 0.27 V, and vg1 under vdd - 0.15 V
-       (0.90 V at slow_cold).
+       (0.90 V at slow_cold). The feeder MP1 keeps only 0.08 V of V_SD above V_DSAT at slow
+       and slow_cold, because the kit's PMOS V_DSAT stays near 0.09 V even in weak
+       inversion. It is saturated, but R_B = 200 ohm would give it 0.11 V at 0.05 dB of NF.
      - every bench: ``bias_vg1`` with its window; ac bench: ``i_m1_ma``, ``margin_m1`` and
        ``margin_mp1``.
    * - R10
