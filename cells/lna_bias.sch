@@ -12,7 +12,7 @@ T {MP0: PMOS master, 16 fingers of 5u at 25 uA.
 Weak inversion, so the feeders
 saturate at a small V_SD} 870 -490 0 0 0.25 0.25 {}
 T {MP1: 31 fingers, 49 uA.
-V_SD - V_DSAT 0.11 V at slow_cold} 1470 -490 0 0 0.25 0.25 {}
+V_SD - V_DSAT 0.08 V at slow and slow_cold} 1470 -490 0 0 0.25 0.25 {}
 T {MR1: copies M1 at 1/24
 (120u ng=48 to 5u ng=2).
 I1 = 24 x 49 uA = 1.22 mA} 1470 -230 0 0 0.25 0.25 {}
