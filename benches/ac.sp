@@ -31,12 +31,19 @@ if $bias_ok eq 1
   let supply_ma = -1e3*i(vdd)
   print m2_gm_ms m2_gm_id m2_cgg_ff m2_cgd_ff supply_ma
 
-  * each RF current against its replica in lna_bias (M1 1/24, M2 1/72, M3 1/12)
+  * each RF current against its replica in lna_bias (M1 1/20, M2 1/80, M3 1/11)
   let copy_m1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]/@n.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
   let copy_m2 = @n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[ids]/@n.xdut.xbias.xmr2.nsg13_lv_nmos[ids]
   let copy_m3 = @n.xdut.xcore.xcombiner.xm3.nsg13_lv_nmos[ids]/@n.xdut.xbias.xmr3.nsg13_lv_nmos[ids]
   let margin_mp1 = v(vdd) - v(xdut.vg1) - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
   print copy_m1 copy_m2 copy_m3 margin_mp1
+
+  * the bleed against its replica, and its own headroom
+  let bias_vbb = v(xdut.vbb)
+  let copy_mb = @n.xdut.xcore.xcombiner.xmb.nsg13_lv_pmos[ids]/@n.xdut.xbias.xmbr.nsg13_lv_pmos[ids]
+  let margin_mb = v(xdut.xcore.xcombiner.sb) - v(xdut.xcore.s) - abs(@n.xdut.xcore.xcombiner.xmb.nsg13_lv_pmos[vdss])
+  let margin_mnb = v(xdut.xbias.dbb) - @n.xdut.xbias.xmnb.nsg13_lv_nmos[vdss]
+  print bias_vbb copy_mb margin_mb margin_mnb
 
   * band, 50 MHz steps
   ac lin 21 5e9 6e9

@@ -34,9 +34,9 @@ if $bias_ok eq 1
   let share_rb = scale*onoise_n.xdut.xcore.xcg.xrb.nr1[10]^2
   let share_rd = scale*onoise_n.xdut.xcore.xcg.xrd.nr1[10]^2
   let share_rl = scale*onoise_n.xdut.xcore.xcombiner.xrl.nr1[10]^2
-  let share_bleed = scale*onoise_n.xdut.xcore.xcombiner.xrbl.nr1[10]^2
-  let share_gate_resistors = scale*(onoise_n.xdut.xcore.xcg.xrg1.nr1[10]^2 + onoise_n.xdut.xcore.xcancel.xrg2.nr1[10]^2 + onoise_n.xdut.xcore.xcombiner.xrg3.nr1[10]^2 + onoise_n.xdut.xcore.xcombiner.xrg4.nr1[10]^2)
-  let share_capacitors = scale*(onoise_r.xdut.xcore.xcg.xcg1.r1[10]^2 + onoise_r.xdut.xcore.xcancel.xcc2.r1[10]^2 + onoise_r.xdut.xcore.xcombiner.xcc3.r1[10]^2 + onoise_r.xdut.xcore.xcombiner.xcg4.r1[10]^2)
+  let share_bleed = scale*(onoise_n.xdut.xcore.xcombiner.xmb.nsg13_lv_pmos[10]^2 + onoise_n.xdut.xcore.xcombiner.xrbd.nr1[10]^2)
+  let share_gate_resistors = scale*(onoise_n.xdut.xcore.xcg.xrg1.nr1[10]^2 + onoise_n.xdut.xcore.xcancel.xrg2.nr1[10]^2 + onoise_n.xdut.xcore.xcombiner.xrg3.nr1[10]^2 + onoise_n.xdut.xcore.xcombiner.xrg4.nr1[10]^2 + onoise_n.xdut.xcore.xcombiner.xrgb.nr1[10]^2)
+  let share_capacitors = scale*(onoise_r.xdut.xcore.xcg.xcg1.r1[10]^2 + onoise_r.xdut.xcore.xcancel.xcc2.r1[10]^2 + onoise_r.xdut.xcore.xcombiner.xcc3.r1[10]^2 + onoise_r.xdut.xcore.xcombiner.xcg4.r1[10]^2 + onoise_r.xdut.xcore.xcombiner.xcgb.r1[10]^2)
   let share_mixer = scale*onoise_rmixer[10]^2
   let share_core = share_m1 + share_m2 + share_m3 + share_m4 + share_rb + share_rd + share_rl + share_bleed + share_gate_resistors + share_capacitors
 

@@ -11,42 +11,41 @@ T {MN1: 2 of MN0's 8 fingers,
 T {MP0: PMOS master, 16 fingers of 5u at 25 uA.
 Weak inversion, so the feeders
 saturate at a small V_SD} 870 -490 0 0 0.25 0.25 {}
-T {MP1: 31 fingers, 49 uA.
-V_SD - V_DSAT 0.08 V at slow and slow_cold} 1470 -490 0 0 0.25 0.25 {}
-T {MR1: copies M1 at 1/24
-(120u ng=48 to 5u ng=2).
-I1 = 24 x 49 uA = 1.22 mA} 1470 -230 0 0 0.25 0.25 {}
-T {RB1: R_B x 24 = 5.4 kohm (R_B is 10u x 8.4u).
-l is 24 x 8.4u plus 6.2u for the contact ends,
+T {MP1: 36 fingers, 57.6 uA} 1470 -490 0 0 0.25 0.25 {}
+T {MR1: copies M1 at 1/20
+(50u ng=20 to 2.5u ng=1).
+I1 = 20 x 57.6 uA = 1.15 mA} 1470 -230 0 0 0.25 0.25 {}
+T {RB1: R_B x 20 = 4.14 kohm (R_B is 10u x 7.7u).
+l is 20 x 7.7u less the contact ends,
 which do not scale. vg1 = I1 R_B + V_GS1} 1470 -50 0 0 0.25 0.25 {}
-T {MP2: 72 fingers, 117 uA} 2170 -490 0 0 0.25 0.25 {}
+T {MP2: 64 fingers, 102 uA} 2170 -490 0 0 0.25 0.25 {}
 T {MC2: copies M4 at its density
-(4.6 mA in 100u), one 2.5u finger
-at 117 uA, so s2 sits at V(S)} 2170 -230 0 0 0.25 0.25 {}
-T {MR2: copies M2 at 1/72
-(180u ng=72 to 2.5u ng=1).
-I2 = 72 x 117 uA = 8.4 mA} 2170 70 0 0 0.25 0.25 {}
+(4.1 mA in 140u), 3.5u
+at 102 uA, so s2 sits at V(S)} 2170 -230 0 0 0.25 0.25 {}
+T {MR2: copies M2 at 1/80
+(200u ng=80 to 2.5u ng=1).
+I2 = 80 x 102 uA = 8.2 mA} 2170 70 0 0 0.25 0.25 {}
 T {C2: 3.8 pF keeps replica
 noise off M2's gate} 1670 -130 0 0 0.25 0.25 {}
-T {MP3: 88 fingers, 143 uA} 2870 -490 0 0 0.25 0.25 {}
+T {MP3: 108 fingers, 173 uA} 2870 -490 0 0 0.25 0.25 {}
 T {MC3: copies M4 at its density,
-one 3u finger at 143 uA} 2870 -230 0 0 0.25 0.25 {}
-T {MR3: copies M3 at 1/12
-(36u ng=12 to 3u ng=1).
-I3 = 12 x 143 uA = 1.72 mA. Same 3u
+5.9u at 173 uA} 2870 -230 0 0 0.25 0.25 {}
+T {MR3: copies M3 at 1/11
+(33u ng=11 to 3u ng=1).
+I3 = 11 x 173 uA = 1.9 mA. Same 3u
 finger as M3, because a 1.5u finger
 carries 12 % less current per um} 2870 70 0 0 0.25 0.25 {}
 T {C3: 3.8 pF keeps replica
 noise off M3's gate} 2370 -130 0 0 0.25 0.25 {}
 T {MP4: 16 fingers, 26 uA into sense} 3670 -490 0 0 0.25 0.25 {}
-T {MC4: copies M4, 0.6u at 26 uA,
-close to M4's density. V(S) sits
-20 mV above the drop on RS} 3670 -230 0 0 0.25 0.25 {}
+T {MC4: copies M4, 0.88u at 26 uA,
+M4's density. V(S) sits
+near the drop on RS} 3670 -230 0 0 0.25 0.25 {}
 T {C4: 0.9 pF makes sense the
 dominant pole of the vb4 loop} 3170 -130 0 0 0.25 0.25 {}
-T {RS: 13.3 kohm, 26 uA x RS = 0.34 V,
-so V(S) = 0.36 V, 0.12 V above
-V_DSAT of M2 at typical} 3670 -50 0 0 0.25 0.25 {}
+T {RS: 10.8 kohm, 26 uA x RS = 0.28 V,
+so M2 and M4 share the headroom
+at 1.08 V} 3670 -50 0 0 0.25 0.25 {}
 T {MP5: 16 fingers, 25 uA pull-up for vb4,
 so that vb4 charges the 3 pF bypass of M4
 within about 150 ns at power-up. It runs short of V_SD as vb4 nears vdd,
@@ -175,8 +174,8 @@ C {lab_pin.sym} 800 -480 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 -320 0 0 {name=l8 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -480 0 0 {name=MP1
 l=0.5u
-w=155u
-ng=31
+w=180u
+ng=36
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -184,8 +183,8 @@ C {lab_pin.sym} 1400 -480 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 -480 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -220 0 0 {name=MR1
 l=0.13u
-w=5u
-ng=2
+w=2.5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -193,7 +192,7 @@ C {lab_pin.sym} 1400 -220 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 -320 0 0 {name=l12 sig_type=std_logic lab=vg1}
 C {sg13g2_pr/rppd.sym} 1320 60 0 0 {name=RB1
 w=10u
-l=207.8u
+l=159.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -202,8 +201,8 @@ m=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l13 sig_type=std_logic lab=source1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -480 0 0 {name=MP2
 l=0.5u
-w=360u
-ng=72
+w=320u
+ng=64
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -211,7 +210,7 @@ C {lab_pin.sym} 2100 -480 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 -480 0 0 {name=l15 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -220 0 0 {name=MC2
 l=0.13u
-w=2.5u
+w=3.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -238,8 +237,8 @@ spiceprefix=X}
 C {lab_pin.sym} 1860 -200 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MP3
 l=0.5u
-w=440u
-ng=88
+w=540u
+ng=108
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -247,7 +246,7 @@ C {lab_pin.sym} 2800 -480 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2640 -480 0 0 {name=l24 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -220 0 0 {name=MC3
 l=0.13u
-w=3u
+w=5.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -283,7 +282,7 @@ C {lab_pin.sym} 3600 -480 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3440 -480 0 0 {name=l33 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -220 0 0 {name=MC4
 l=0.13u
-w=0.6u
+w=0.88u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -300,7 +299,7 @@ spiceprefix=X}
 C {lab_pin.sym} 3360 -200 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 3520 60 0 0 {name=RS
 w=2u
-l=102u
+l=82u
 model=rppd
 body=vss
 spiceprefix=X
@@ -326,3 +325,63 @@ spiceprefix=X}
 C {lab_pin.sym} 4300 -220 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4220 -310 0 1 {name=l42 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 4140 -220 0 0 {name=l43 sig_type=std_logic lab=sense}
+T {MBR: copies the bleed MB at 1/24, two 5u fingers,
+with RBR at 24 x RBD (0.5u wide, same length).
+MNB sinks 238 uA, so I_bleed = 5.7 mA} 4870 -490 0 0 0.25 0.25 {}
+T {MNF: follower from dbb to vbb. MBR is not a diode,
+because vbb sits only 0.15 V above vss and a
+diode would leave MNB in triode} 5170 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -220 0 0 {name=MNF
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 5220 -250 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5180 -220 0 0 {name=l55 sig_type=std_logic lab=dbb}
+C {lab_pin.sym} 5220 -220 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5220 -190 0 1 {name=l57 sig_type=std_logic lab=vbb}
+C {sg13g2_pr/rppd.sym} 5220 60 0 0 {name=RF
+w=0.5u
+l=15.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 5220 30 0 1 {name=l58 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 5220 90 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -220 0 0 {name=MBR
+l=0.13u
+w=10u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4920 -190 0 1 {name=l44 sig_type=std_logic lab=dbb}
+C {lab_pin.sym} 4880 -220 0 0 {name=l45 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 4920 -220 0 1 {name=l46 sig_type=std_logic lab=sbr}
+C {lab_pin.sym} 4920 -250 0 1 {name=l47 sig_type=std_logic lab=sbr}
+C {sg13g2_pr/rppd.sym} 4920 -330 0 0 {name=RBR
+w=0.5u
+l=1.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 4920 -360 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4920 -300 0 1 {name=l49 sig_type=std_logic lab=sbr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 60 0 0 {name=MNB
+l=2u
+w=19u
+ng=19
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4920 30 0 1 {name=l50 sig_type=std_logic lab=dbb}
+C {lab_pin.sym} 4880 60 0 0 {name=l51 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 4920 60 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4920 90 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {opin.sym} -160 -350 0 0 {name=p8 lab=vbb}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {M1 common gate, 1.2 mA at gm/ID 12.4,
-gm + gmb 16.7 mS for the 50 ohm match} 820 -40 0 0 0.3 0.3 {}
-T {R_d 250 ohm, V(y) about 0.89 V} 820 -200 0 0 0.3 0.3 {}
-T {R_B 225 ohm, V(x) about 0.27 V,
-vg1 under vdd - 0.15 V at slow_cold} 820 130 0 0 0.3 0.3 {}
+T {M1 common gate, 50u at 1.15 mA: half the
+first cut's width halves C_gd on y} 820 -40 0 0 0.3 0.3 {}
+T {R_d 300 ohm, V(y) about 0.85 V} 820 -200 0 0 0.3 0.3 {}
+T {R_B 210 ohm, V(x) about 0.24 V,
+keeps vg1 low enough at slow_cold} 820 130 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
 T {bypass 3 pF,
 10 ohm at 5.5 GHz} 140 110 0 0 0.3 0.3 {}
@@ -39,14 +39,14 @@ C {lab_pin.sym} 120 -260 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 260 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1
 l=0.13u
-w=120u
-ng=48
+w=50u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 -170 0 0 {name=RD
 w=5u
-l=4.54u
+l=5.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -54,7 +54,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RB
 w=10u
-l=8.4u
+l=7.7u
 model=rppd
 body=vss
 spiceprefix=X

@@ -4,22 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {R_L 115 ohm sets the gain,
-I_L R_L about 0.53 V} 1000 -290 0 0 0.3 0.3 {}
-T {M4 cascode at 4.6 mA, holds s at low
+T {R_L about 100 ohm, 10u wide to keep its
+capacitance off rfout. I_L R_L about 0.41 V} 1000 -290 0 0 0.3 0.3 {}
+T {M4 cascode at 4.2 mA, holds s at low
 impedance so Cgd2 is not multiplied at x} 1000 -70 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
 T {bypass 3 pF,
 10 ohm at 5.5 GHz} 140 20 0 0 0.3 0.3 {}
-T {bleed 150 ohm carries 5.5 mA of I2 + I3,
-so R_L can be larger} 1000 60 0 0 0.3 0.3 {}
-T {M3 1.7 mA, gm3 12.9 mS,
+T {MB bleeds 6 mA of I2 + I3 into s as a current source.
+A bleed resistor shunted a quarter of the signal
+current at s and lost current at 1.08 V} 1380 60 0 0 0.3 0.3 {}
+T {RBD 38 ohm degeneration, keeps the
+bleed's noise near that of a resistor.
+MB's well is tied to its source} 1380 -20 0 0 0.3 0.3 {}
+T {gate bypassed to vdd} 1000 200 0 0 0.3 0.3 {}
+T {M3 1.9 mA,
 sized with R_d for the cancelling} 780 330 0 0 0.3 0.3 {}
 T {C_c3 0.94 pF, over 10 C_in3
 (k3 about 0.94 at 5.5 GHz)} 20 380 0 0 0.3 0.3 {}
 T {R_g3 5.2 kOhm, at least 5 kOhm} 380 380 0 0 0.3 0.3 {}
 N 120 -340 620 -340 {lab=vdd}
-N 620 -340 860 -340 {lab=vdd}
 N 120 500 620 500 {lab=vss}
 N 620 -340 620 -270 {lab=vdd}
 N 620 -210 620 -60 {lab=rfout}
@@ -35,9 +39,7 @@ N 360 100 360 130 {lab=vss}
 N 360 130 440 130 {lab=vss}
 N 620 30 620 160 {lab=s}
 N 620 160 620 310 {lab=s}
-N 620 160 860 160 {lab=s}
-N 860 30 860 160 {lab=s}
-N 860 -340 860 -30 {lab=vdd}
+N 620 160 740 160 {lab=s}
 N 620 370 620 500 {lab=vss}
 N 620 340 700 340 {lab=vss}
 N 130 200 200 200 {lab=y}
@@ -57,8 +59,8 @@ C {iopin.sym} -200 -160 0 0 {name=p7 lab=vss}
 C {lab_pin.sym} 120 -340 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 500 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 620 -240 0 0 {name=RL
-w=30u
-l=13u
+w=10u
+l=3.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -67,8 +69,8 @@ m=1}
 C {lab_pin.sym} 740 -60 0 1 {name=l3 sig_type=std_logic lab=rfout}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4
 l=0.13u
-w=100u
-ng=40
+w=140u
+ng=56
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -91,18 +93,50 @@ C {lab_pin.sym} 290 -190 0 0 {name=l5 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 480 0 0 1 {name=l6 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 440 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 160 0 1 {name=l8 sig_type=std_logic lab=s}
-C {sg13g2_pr/rppd.sym} 860 0 0 0 {name=RBL
-w=10u
-l=5.5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=MB
+l=0.13u
+w=240u
+ng=48
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 130 0 1 {name=l13 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1280 100 0 0 {name=l14 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1320 100 0 1 {name=l15 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1320 70 0 1 {name=l16 sig_type=std_logic lab=sb}
+C {sg13g2_pr/rppd.sym} 1320 -20 0 0 {name=RBD
+w=12u
+l=1.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
+C {lab_pin.sym} 1320 -50 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 10 0 1 {name=l18 sig_type=std_logic lab=sb}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RGB
+w=0.5u
+l=10u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1100 -30 0 0 {name=l19 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 1100 30 0 0 {name=l20 sig_type=std_logic lab=gb}
+C {sg13g2_pr/cap_cmim.sym} 1100 130 0 0 {name=CGB
+model=cap_cmim
+w=45u
+l=45u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1100 100 0 0 {name=l21 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1100 160 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {ipin.sym} -200 -130 0 0 {name=p8 lab=vbb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M3
 l=0.13u
-w=36u
-ng=12
+w=33u
+ng=11
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
