@@ -6,7 +6,7 @@ LEAVES := lna_cg lna_cancel lna_combiner lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists typical test sweep clean
+.PHONY: all netlists typical test sweep sweep-m1 crossings clean
 
 all: netlists
 
@@ -35,11 +35,53 @@ typical: netlists
 sweep: netlists
 	$(PYTHON) tools/sweep_r12.py
 
+# sweep of M1's width, R_d and M3 at typical and slow_cold, recorded in doc/sweep_m1.md
+sweep-m1: netlists
+	$(PYTHON) tools/sweep_m1.py
+
+# ac, noise and tran at the crossings that CI's corners leave out, recorded in doc/crossings.md
+crossings: netlists
+	$(PYTHON) tools/crossings.py
+
 # what CI runs: unit tests of our own measurement code, then the whole sign-off
 test: netlists
 	$(PYTHON) -m pytest -q tests
 	@status=0; signoff run signoff/lna.toml || status=$$?; \
 		echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# lna_core layout: Magic draws it, then EXTBlock goes over the rppd strips, which
+# Magic leaves out of its GDS
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-png layout-caps
+layout: build/layout/lna_core.gds build/lvs/lna_core.spice build/lvs/lna_cancel.spice build/lvs/lna_combiner.spice
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout/magic.log 2>&1
+	@grep 'magic drc' build/layout/magic.log
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# the schematic that LVS holds the drawn core to: no estimated wire loads, and the
+# couplers with their bottom plate (second pin) on X and Y, as drawn
+build/lvs/lna_core.spice: cells/lna_core.spice
+	@mkdir -p $(@D)
+	sed '/cparasitic/d' $< > $@
+build/lvs/lna_cancel.spice: build/xschem/lna_cancel.spice
+	@mkdir -p $(@D)
+	sed -E 's/^(XCC2) ([^ ]+) ([^ ]+) /\1 \3 \2 /' $< > $@
+build/lvs/lna_combiner.spice: build/xschem/lna_combiner.spice
+	@mkdir -p $(@D)
+	sed -E 's/^(XCC3) ([^ ]+) ([^ ]+) /\1 \3 \2 /' $< > $@
+
+# doc/lna_core_layout.png is generated from the built GDS
+layout-png: build/layout/lna_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/lna_core_layout.png
+
+# extracted capacitance to ground of the RF nets
+layout-caps:
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON_EXE) layout/caps.py build/extracted/lna_core.spice rfin y s rfout
 
 clean:
 	rm -rf build

@@ -66,14 +66,14 @@ def make_point(folder, factor, load_um):
         (folder / file).write_text(text)
 
 
-def run_point(folder):
+def run_point(folder, corner="typical"):
     figures, notes = {}, []
     for bench in ("ac", "noise"):
-        command = ["signoff", "sim", "signoff/lna.toml", bench, "--corner", "typical", "-j", "1",
-                   "-D", f"netlists={folder.relative_to(ROOT)}", "--out", str((folder / bench).relative_to(ROOT))]
+        command = ["signoff", "sim", "signoff/lna.toml", bench, "--corner", corner, "-j", "1",
+                   "-D", f"netlists={folder.relative_to(ROOT)}", "--out", str((folder / corner / bench).relative_to(ROOT))]
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
         # signoff sim exits 1 when a row is missed, so only the printed figures count
-        printed = re.search(rf"(?m)^{bench} typical: (.*)$", run.stdout)
+        printed = re.search(rf"(?m)^{bench} {corner}: (.*)$", run.stdout)
         if not printed:
             last = (run.stdout + run.stderr).strip().splitlines()[-1:] or ["no output"]
             notes.append(f"{bench} printed no figures ({last[0][:80]})")

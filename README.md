@@ -7,41 +7,50 @@ channel noise appears with opposite signs at its source and drain, and two commo
 paths sense those two nodes and sum their currents in a shared load, so the signal adds
 while M1's noise cancels. The output drives the mixer (120 fF in parallel with 1 kOhm).
 
-This is the first cut: every block is transistors and works at the typical corner, and
-nothing is drawn yet. The slow corner and the 4.0 dB noise row are still open (see the
-results and `signoff/pending`).
+This is the second cut: every block is transistors, the bias holds every device saturated at
+all five corners, and the core is drawn in Magic. The rows still open are listed in
+`signoff/pending` with their best figures.
 
 ## Block diagram
 
 ```
-             vdd                      vdd        vdd
-              |                        |          |
-             R_d                      R_L       R_bleed
-              |                        |          |
-   vg1 -R-+-||M1 (CG)     vb4 -R-+-||M4 (cascode)  |
-          |   | Y                |     | S --------+
-        C_g1  |                C_g4  +--+--+
+             vdd                      vdd          vdd
+              |                        |            |
+             R_d                      R_L          RBD
+              |                        |            |
+   vg1 -R-+-||M1 (CG)     vb4 -R-+-||M4 (cascode)  MB||-+-R- vbb   (bleed, gate to vdd
+          |   | Y                |     | S ---------+     |          through CGB)
+        C_g1  |                C_g4  +--+--+           CGB
               |                      M2    M3 <-- C_c3 -- Y   (R_g3 from vb3)
   rfin X -----+ source               ^
     |                                +-- C_c2 -- X            (R_g2 from vb2)
    R_B
-    |            lna_bias: iref -> vg1, vb2, vb3, vb4 (replicas of M1, M2, M3, M4)
+    |            lna_bias: iref -> vg1, vb2, vb3, vb4, vbb (replicas of M1, M2, M3, M4, MB)
    vss
                  rfout (drain of M4) -> mixer, 120 fF || 1 kOhm
 ```
 
 M2 senses X and M3 senses Y. The noise of M1 cancels when gm3 R_d matches
-k2 gm2 (R_s || R_B), where k2 is the coupler ratio at M2's gate, and the design was then
+k2 gm2 (R_s || R_B), where k2 is the coupler ratio at M2's gate, and the sizes were then
 tuned by simulation with the phase of both paths at 6 GHz in view. The cascode M4 keeps
-M2's C_gd from being multiplied at the input. The rppd bleed from vdd into S carries about
-5.5 mA of M2's current, so that R_L can be 115 ohm without running out of headroom.
+M2's C_gd from being multiplied at the input. The PMOS MB feeds about 6.3 mA of M2's and M3's
+current into S, so that R_L carries only 3.5 to 3.9 mA and M4 keeps its V_DS at 1.08 V. MB is a
+current source with a 38 ohm rppd in its source, so it takes little of the signal current at S,
+which the resistor bleed of the first cut did (a quarter of it).
+
+Every branch of lna_bias mirrors iref, so the bias is not self-biased and has no zero-current
+state: no start-up circuit is needed and no start-up row applies. The tran bench ramps the
+supply and iref from 0 V and shows the bias settling before its gain window. The bias has
+three kinds of local loop, and the loop bench shows each one stable: the loop that sets vb4
+(MC4, MP4 and the follower MF), the cascoded replicas of M2 and M3 (MR2 under MC2, MR3 under
+MC3), and the follower MNF that drives the bleed's gate from its replica.
 
 ## Ports
 
 | Port | Direction | DC level (typical) | Use |
 |---|---|---|---|
-| rfin | in | 0.27 V | RF input, driven through a DC block |
-| rfout | out | 0.67 V | to the mixer, which is AC-coupled |
+| rfin | in | 0.24 V | RF input, driven through a DC block |
+| rfout | out | 0.86 V | to the mixer, which is AC-coupled |
 | iref | in | 0.62 V | 100 uA reference current sunk into the IP |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | supply | 0 V | |
@@ -52,9 +61,9 @@ M2's C_gd from being multiplied at the input. The rppd bleed from vdd into S car
 |---|---|---|
 | lna_cg | cells/lna_cg.sch | M1, R_B, R_d, gate feed and 3 pF bypass |
 | lna_cancel | cells/lna_cancel.sch | C_c2 (5.4 pF), R_g2, M2 |
-| lna_combiner | cells/lna_combiner.sch | C_c3, R_g3, M3, cascode M4 with its bypass, R_L, bleed |
-| lna_bias | cells/lna_bias.sch | reference mirror, replicas of M1, M2, M3 and M4, vb4 loop |
-| lna_core | cells/lna_core.spice | the three RF leaves and estimated wire loads on X, Y, S and rfout |
+| lna_combiner | cells/lna_combiner.sch | C_c3, R_g3, M3, cascode M4 with its bypass, R_L, the PMOS bleed MB with RBD, R_gb and C_gb |
+| lna_bias | cells/lna_bias.sch | reference mirror, replicas of M1, M2, M3, M4 and MB, vb4 loop |
+| lna_core | cells/lna_core.spice, layout/lna_core.tcl | the three RF leaves and estimated wire loads on X, Y, S and rfout; the drawn core |
 | lna | cells/lna.spice | lna_core and lna_bias |
 
 The schematics are hand-drawn in xschem with the kit's symbols and are netlisted by
@@ -110,14 +119,29 @@ one corner, while designing:
 
     signoff sim signoff/lna.toml noise --corner typical
 
+The loop bench (`benches/loop.py`) measures the bias loops in lna_bias. Each loop is opened
+at one gate by moving that gate onto its own net behind a 0 V source that carries the AC
+drive, so the DC point and the gate's load stay as they are and the product netlist is not
+touched. The loop gain is T = -v(return)/v(gate), and the bench prints the unity-gain
+frequency, the phase margin and, where the phase reaches -180 degrees, the gain margin of
+each loop. The loops are named at the top of the script by the instance path of the broken
+device (for example `xdut.xbias.xmc4` for the vb4 loop), so a renamed or new bias device
+needs a line there. A loop whose gain never reaches unity fails the bench.
+
+The corners in CI leave some crossings of the specification's ranges out. The ac, noise
+and tran benches run once at each of them, outside CI, and the figures go into
+`doc/crossings.md`:
+
+    make crossings
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | schematics and hand-written SPICE of the IP |
-| benches/ | ngspice decks: tran, ac, noise, sparam, mc, iip3, and their shared fixture and bias check |
+| benches/ | ngspice decks (tran, ac, noise, sparam, mc, iip3) with their shared fixture and bias check, and the loop-gain script |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | model/ | the fit of the model's third-order term |
-| tools/ | the design sweep |
+| tools/ | the design sweep and the crossings run |
 | tests/ | tests of our own measurement code, their cases and the planted faults |
-| doc/ | design review, design failures and the sweep's table |
+| doc/ | design review, design failures, the sweep's table and the crossings table |

@@ -81,3 +81,74 @@ three pull against each other and against NF, and each was tried:
   of gain and adds 0.08 to 0.24 to F - 1 with its own noise and the capacitance of its drain
   on S, so NF rose to 4.6 to 5.1 dB in every size tried (60 to 400 um, L of 0.13 to 0.5 um).
   The resistor stays.
+
+## Gain and headroom at 1.08 V and 85 C (third attempt)
+
+The two attempts above widened M4 alone. The third retuned the sizes that the headroom
+couples, all together: M1's width and current, R_d, R_B, M2's width and current, M3, the bleed,
+R_L, M4 and the V(S) resistor RS. A random search over these sizes ran on the core with
+ideal-current replicas (a scratch deck, not committed) at typical, slow and fast_hot, scored on
+every row and on the saturation margins, vg1 and vb4. With the resistor bleed the best point gave
+12.0, 11.4 and 11.5 dB of least gain, with NF of 4.56, 5.18 and 5.11 dB. The resistor's
+7 mS at S takes a quarter of the signal current from M4, and its current falls at 1.08 V, so
+no size of it freed both headroom and gain.
+
+Fix: the bleed is a PMOS current source (MB, 240 um at L = 0.13 um, 38 ohm of rppd in its
+source, well tied to its source) whose current is a multiple of iref, like every other branch.
+With M1 at 50 um, M2 at 200 um, M4 at 140 um, R_L at 98 ohm (10 um wide) and RS at 82 um,
+`signoff sim` of the ac, noise and tran benches on the schematic gives:
+
+| Corner | Gain, least (dB) | Transient gain (dB) | Flatness (dB) | NF (dB) | M4 above V_DSAT (V) |
+|---|---|---|---|---|---|
+| typical | 12.9 | 13.3 | 0.95 | 4.43 | 0.31 |
+| slow | 11.8 | 12.3 | 1.04 | 5.15 | 0.12 |
+| slow_cold | 13.5 | 14.0 | 1.07 | 3.56 | 0.20 |
+| fast | 13.5 | 13.9 | 0.87 | 3.71 | 0.51 |
+| fast_hot | 12.3 | 12.8 | 1.04 | 5.01 | 0.09 |
+
+Every device now stays saturated and the vb4 loop regulates at every corner, and the function
+row is met at every corner. The gain row still misses by 0.2 dB at slow, and flatness by up to
+0.07 dB at the cold and hot corners, after three recorded attempts. The least gain at slow
+moves with the output pole (R_L against 120 fF of mixer and about 100 fF of M4, R_L and wire)
+and with the pole at Y, which the bleed cannot help.
+
+## Bleed gate bias at the floor
+
+The first PMOS bleed was 100 um at L = 0.17 um with a diode-connected replica. Its gate needed
+vbb = 0.16 V at typical, which left the NMOS sink of the replica in triode, so the bleed carried
+4.05 mA of its 6.0 mA. At slow vbb reached 0 V and the bias stopped regulating. The fix has
+three parts, made together: MB widened to 240 um at L = 0.13 um, the wells of MB and its replica
+tied to their sources (which takes the body effect out of V_SG), and a follower MNF that drives
+vbb from the replica's drain, so the sink keeps 0.2 V above V_DSAT at slow. vbb is 0.05 V at
+slow_cold and 0.09 V at slow, so the bleed has little room left there.
+
+## Bleed noise
+
+The PMOS bleed adds 0.19 to F - 1 at typical and 0.25 at slow, against 0.07 and 0.09 for the
+resistor it replaced, because a degenerated source is no quieter than 4kT/R_deg once
+gm R_deg passes 1, and the 38 ohm that fits under 1.08 V is small. It costs about 0.1 dB of NF
+and gains about 0.9 dB of gain. NF at slow is 5.15 dB against the 5.0 dB row, and 5.01 dB at
+fast_hot. Lowering the bleed from 6.6 to 5.7 mA left its share unchanged (0.247 at slow).
+
+## vb4 loop open at slow_cold
+
+With RS at 88 um (V(S) 0.36 V at typical), vb4 reached vdd at slow_cold, where V_GS of M4 is
+largest, and the loop bench found a loop gain of -31 dB at 10 Hz: the loop had stopped
+regulating. RS at 76 um closed it but cost 0.1 dB of gain and 0.05 dB of NF at slow through
+M2's margin. RS sits at 82 um, where the loop regulates at every corner with at least 96 degrees
+of phase margin.
+
+## NF at typical, three attempts
+
+1. The first cut's sweep of M2's gm/ID and R_L (`make sweep`) found 4.46 dB at best with S11
+   under -7 dB.
+2. Resistor bleed, scratch deck with ideal-current replicas: M1 at 60 um and nothing else
+   changed gave 4.25 dB at typical, with M4 out of saturation and 5.9 dB at slow. The search
+   points that kept every device saturated gave 4.41 to 4.56 dB at typical.
+3. The PMOS bleed design above: 4.24 dB with the first (diode-biased) bleed and 4.43 dB with the
+   bleed that holds its current at slow.
+
+The shares of F - 1 at 5.5 GHz in the last design are M2 0.52, R_B 0.25, R_d 0.23, the bleed
+0.19, R_L 0.18, M3 0.11 and M4 0.08. Reaching 4.0 dB needs F - 1 of 1.51, so every share but M2's
+would have to halve, and R_B and R_d are held by vg1 at slow_cold and M1's headroom. The row
+nf_typical stays open with 4.43 dB.
