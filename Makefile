@@ -43,10 +43,12 @@ sweep-m1: netlists
 crossings: netlists
 	$(PYTHON) tools/crossings.py
 
-# what CI runs: unit tests of our own measurement code, then the whole sign-off
-test: netlists
+# what CI runs: unit tests of our own measurement code, then the whole sign-off of each
+# configuration
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run signoff/lna.toml || status=$$?; \
+	@status=0; for config in signoff/lna.toml signoff/lna_core.toml; do \
+		signoff run $$config || status=$$?; done; \
 		echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # lna_core layout: Magic draws it, then EXTBlock goes over the rppd strips, which
@@ -54,25 +56,13 @@ test: netlists
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-png layout-caps
-layout: build/layout/lna_core.gds build/lvs/lna_core.spice build/lvs/lna_cancel.spice build/lvs/lna_combiner.spice
+layout: build/layout/lna_core.gds
 
 build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout/magic.log 2>&1
 	@grep 'magic drc' build/layout/magic.log
 	$(PYTHON_EXE) layout/extblock.py $@
-
-# the schematic that LVS holds the drawn core to: no estimated wire loads, and the
-# couplers with their bottom plate (second pin) on X and Y, as drawn
-build/lvs/lna_core.spice: cells/lna_core.spice
-	@mkdir -p $(@D)
-	sed '/cparasitic/d' $< > $@
-build/lvs/lna_cancel.spice: build/xschem/lna_cancel.spice
-	@mkdir -p $(@D)
-	sed -E 's/^(XCC2) ([^ ]+) ([^ ]+) /\1 \3 \2 /' $< > $@
-build/lvs/lna_combiner.spice: build/xschem/lna_combiner.spice
-	@mkdir -p $(@D)
-	sed -E 's/^(XCC3) ([^ ]+) ([^ ]+) /\1 \3 \2 /' $< > $@
 
 # doc/lna_core_layout.png is generated from the built GDS
 layout-png: build/layout/lna_core.gds

@@ -328,13 +328,14 @@ C {lab_pin.sym} 4140 -220 0 0 {name=l43 sig_type=std_logic lab=sense}
 T {MBR: copies the bleed MB at 1/24, two 5u fingers,
 with RBR at 24 x RBD (0.5u wide, same length).
 MNB sinks 238 uA, so I_bleed = 5.7 mA} 4870 -490 0 0 0.25 0.25 {}
-T {MNF: follower from dbb to vbb. MBR is not a diode,
-because vbb sits only 0.15 V above vss and a
-diode would leave MNB in triode} 5170 -130 0 0 0.25 0.25 {}
+T {MNF: follower from dbb to vbb, wide and in weak
+inversion so that its small V_GS keeps MBR saturated.
+MBR is not a diode, because vbb sits only 0.05 to 0.35 V
+above vss and a diode would leave MNB in triode} 5170 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -220 0 0 {name=MNF
 l=0.13u
-w=2u
-ng=1
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -344,7 +345,7 @@ C {lab_pin.sym} 5220 -220 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5220 -190 0 1 {name=l57 sig_type=std_logic lab=vbb}
 C {sg13g2_pr/rppd.sym} 5220 60 0 0 {name=RF
 w=0.5u
-l=15.5u
+l=50u
 model=rppd
 body=vss
 spiceprefix=X

@@ -1,0 +1,359 @@
+# lna_core layout: M1 row over the M2, M3, MB, M4 row, the five MIM caps above
+
+# sizes from the schematics: w and l in um, n fingers for a MOS
+set sizes {
+    M1  nmos   50   0.13  20
+    M2  nmos  200   0.13  80
+    M3  nmos   33   0.13  11
+    M4  nmos  140   0.13  56
+    MB  pmos  240   0.13  48
+    CG1 cmim   45   45    1
+    CC2 cmim   60   60    1
+    CC3 cmim   25   25    1
+    CG4 cmim   45   45    1
+    CGB cmim   45   45    1
+    RD  rppd    5    5.7  1
+    RB  rppd   10    7.7  1
+    RL  rppd   10    3.5  1
+    RBD rppd   12    1.5  1
+    RG1 rppd    0.5 10    1
+    RG2 rppd    0.5 10    1
+    RG3 rppd    0.5 10    1
+    RG4 rppd    0.5 10    1
+    RGB rppd    0.5 10    1
+}
+foreach {name type width length count} $sizes {
+    set kind($name) $type
+    set w($name) $width
+    set l($name) $length
+    set n($name) $count
+}
+
+load lna_core -silent
+snap internal
+
+proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# metals $low to $high over one area, joined by vias inset from its edge
+proc stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    }
+}
+
+# metal2 pad below a resistor head, for a pin
+proc pad {name x y} {
+    global w
+    rect metal2 [expr {$x + 0.07}] [expr {$y - 0.6}] [expr {$x + $w($name) - 0.07}] [expr {$y + 0.185}]
+}
+
+proc pin {name layer x y} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make
+}
+
+# substrate tie along a row, or an n-well tap with diffusion nsd and contact nsc
+proc tie {x1 x2 y {diffusion psd} {contact psc}} {
+    rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
+    rect $contact $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
+}
+
+# MOS finger array centred on (x, y), gate strap on top, dummy poly at both ends
+set pitch 0.51
+proc mos {name x y} {
+    global w l n kind pitch half finger
+    set finger($name) [expr {double($w($name)) / $n($name)}]
+    set half($name) [expr {$n($name) / 2.0 * $pitch + 0.15}]
+    set f $finger($name)
+    # the cell's corner is its n-well's for a PMOS, 0.31 um out from the diffusion
+    set side [expr {$kind($name) eq "pmos" ? 0.31 : 0.0}]
+    set below [expr {$kind($name) eq "pmos" ? 0.31 : 0.18}]
+    box [grid [expr {$x - $half($name) - $side}]]um [grid [expr {$y - $f / 2 - $below}]]um \
+        [grid [expr {$x - $half($name) - $side}]]um [grid [expr {$y - $f / 2 - $below}]]um
+    magic::gencell sg13g2::sg13_lv_$kind($name) $name w $f l $l($name) nf $n($name) m 1 \
+        guard 0 topc 1 botc 0 gate_ring 0 conn_gates 1 full_metal 1 viagate 100 viasrc 0 viadrn 0
+    foreach side {-1 1} {
+        set edge [expr {$x + $side * ($half($name) + 0.2)}]
+        rect poly $edge [expr {$y - $f / 2 - 0.18}] [expr {$edge + $side * 0.13}] [expr {$y + $f / 2 + 0.18}]
+    }
+    rect metal2 [expr {$x - $n($name) / 2.0 * $pitch}] [expr {$y + $f / 2 + 0.075}] \
+        [expr {$x + $n($name) / 2.0 * $pitch}] [expr {$y + $f / 2 + 0.9}]
+}
+
+# source and drain columns up to metal3 bands over the fingers, one band each way.
+# Each column gets metal2 only under its own band, so that neighbouring columns
+# (drain and source) do not face each other in metal2 over the whole finger.
+proc bands {name x y ends} {
+    global n pitch finger
+    set f $finger($name)
+    for {set column 0} {$column <= $n($name)} {incr column} {
+        set cx [expr {$x + ($column - $n($name) / 2.0) * $pitch}]
+        set side [expr {($column % 2 == 0) == ($ends eq "upper") ? 1 : -1}]
+        rect metal2 [expr {$cx - 0.1}] [expr {$y + $side * 0.12}] [expr {$cx + 0.1}] [expr {$y + $side * ($f / 2 - 0.135)}]
+        rect via1 [expr {$cx - 0.1}] [expr {$y + $side * 0.165}] [expr {$cx + 0.1}] [expr {$y + $side * ($f / 2 - 0.18)}]
+        rect via2 [expr {$cx - 0.1}] [expr {$y + $side * 0.165}] [expr {$cx + 0.1}] [expr {$y + $side * 1.07}]
+    }
+}
+proc upper {x1 x2 y} { rect metal3 $x1 [expr {$y + 0.12}] $x2 [expr {$y + 1.115}] }
+proc lower {x1 x2 y} { rect metal3 $x1 [expr {$y - 1.115}] $x2 [expr {$y - 0.12}] }
+
+# gate contact from the strap of a MOS up to metal4
+proc gate {name x y} {
+    global finger
+    set f $finger($name)
+    stack 2 4 [expr {$x - 0.5}] [expr {$y + $f / 2 + 0.4}] [expr {$x + 0.5}] [expr {$y + $f / 2 + 0.9}]
+}
+
+# rppd strip with its lower head centred on (x, y); returns the upper head's centre
+proc res {name x y} {
+    global w l
+    box [grid $x]um [grid [expr {$y - 0.19}]]um [grid $x]um [grid [expr {$y - 0.19}]]um
+    magic::gencell sg13g2::rppd $name w $w($name) l $l($name) bar 0 guard 0
+    return [expr {$y + $l($name) + 0.48}]
+}
+# via2 onto a resistor head
+proc head {name x y} {
+    global w
+    rect via2 [expr {$x + 0.12}] [expr {$y - 0.14}] [expr {$x + $w($name) - 0.12}] [expr {$y + 0.14}]
+}
+
+proc cap {name x y} {
+    global w l
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sg13g2::cap_cmim $name w $w($name) l $l($name) wmax 75 lmax 75
+}
+# top plate down to metal5 at x, and on to metal4 unless a metal5 run meets it,
+# under a cap whose metal5 starts at y
+proc topplate {x y {down 1}} {
+    rect metal6 [expr {$x - 1.2}] [expr {$y - 3.4}] [expr {$x + 1.2}] [expr {$y + 2.0}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 3.4}] [expr {$x + 0.8}] [expr {$y - 1.0}]
+    rect via5 [expr {$x - 0.5}] [expr {$y - 2.0}] [expr {$x + 0.5}] [expr {$y - 1.2}]
+    if {$down} { drop $x $y }
+}
+# metal5 at x down to a metal4 tab, below a cap whose metal5 starts at y
+proc drop {x y} {
+    rect metal4 [expr {$x - 0.6}] [expr {$y - 3.4}] [expr {$x + 0.6}] [expr {$y - 2.2}]
+    rect via4 [expr {$x - 0.5}] [expr {$y - 3.2}] [expr {$x + 0.5}] [expr {$y - 2.4}]
+}
+# bottom plate down to metal4 at x
+proc bottomplate {x y} {
+    rect metal5 [expr {$x - 0.65}] [expr {$y - 3.4}] [expr {$x + 0.65}] [expr {$y + 0.5}]
+    drop $x $y
+}
+
+# placement
+set y1 8.0
+set yc [expr {$y1 + 13.0}]
+set h1 [expr {$n(M1) / 2.0 * $pitch + 0.15}]
+set cc3right [expr {1.0 + $w(CC3) + 1.2}]
+
+# M3 sits under the right edge of CC3, so that g3 drops straight down, and the
+# rest of its row is lined up from there. MB sits in its own n-well between M3
+# and M4, so that its drain joins the s band without passing rfout.
+set x3 [expr {$cc3right - 4.0}]
+set h2 [expr {$n(M2) / 2.0 * $pitch + 0.15}]
+set h3 [expr {$n(M3) / 2.0 * $pitch + 0.15}]
+set h4 [expr {$n(M4) / 2.0 * $pitch + 0.15}]
+set hb [expr {$n(MB) / 2.0 * $pitch + 0.15}]
+set x2 [expr {$x3 - $h3 - 1.0 - $h2}]
+set xb [expr {$x3 + $h3 + 2.5 + $hb}]
+set x4 [expr {$xb + $hb + 2.5 + $h4}]
+set rbleft [expr {-$h1 - 1.5 - $w(RB)}]
+set xg2 [expr {$rbleft - 3.5}]
+set spine [expr {$xg2 - 8.5}]
+set m4right [expr {$x4 + $h4}]
+set rlleft [expr {$m4right + 3.0}]
+set rlright [expr {$rlleft + $w(RL)}]
+
+# transistors
+mos M1 0 $y1
+mos M2 $x2 0
+mos M3 $x3 0
+mos MB $xb 0
+mos M4 $x4 0
+bands M1 0 $y1 lower
+bands M2 $x2 0 lower
+bands M3 $x3 0 lower
+bands MB $xb 0 upper
+bands M4 $x4 0 upper
+
+# caps, bottom plates at yc
+set cc2left [expr {-1.0 - $w(CC2) - 1.2}]
+set cg1left [expr {$cc2left - 2.0 - $w(CG1) - 1.2}]
+set cgbleft [expr {$cc3right + 2.0}]
+set cg4left [expr {$cgbleft + $w(CGB) + 1.2 + 2.0}]
+set cg4right [expr {$cg4left + $w(CG4) + 1.2}]
+set strap [expr {max($rlright + 1.5, $cg4right + 1.0)}]
+cap CG1 $cg1left $yc
+cap CC2 $cc2left $yc
+cap CC3 1.0 $yc
+cap CGB $cgbleft $yc
+cap CG4 $cg4left $yc
+
+# X: M1 sources, RB, top plate of CC2
+lower $rbleft $h1 $y1
+set rbtop [res RB $rbleft [expr {$y1 - 0.61}]]
+head RB $rbleft [expr {$y1 - 0.61}]
+rect metal5 [expr {-$h1 - 1.4}] [expr {$y1 - 1.115}] [expr {-$h1 - 0.1}] [expr {$yc - 1.0}]
+stack 3 5 [expr {-$h1 - 1.4}] [expr {$y1 - 1.115}] [expr {-$h1 - 0.1}] [expr {$y1 - 0.12}]
+topplate [expr {-$h1 - 0.75}] $yc 0
+pin rfin metal3 [expr {$rbleft + 1.0}] [expr {$y1 - 0.6}]
+
+# Y: M1 drains, RD, top plate of CC3
+set rdleft [expr {$h1 + 1.5}]
+upper [expr {-$h1}] [expr {$rdleft + $w(RD)}] $y1
+set rdtop [res RD $rdleft [expr {$y1 + 0.61}]]
+head RD $rdleft [expr {$y1 + 0.61}]
+rect metal5 [expr {$h1 + 0.1}] [expr {$y1 + 0.105}] [expr {$h1 + 1.4}] [expr {$yc - 1.0}]
+stack 3 5 [expr {$h1 + 0.1}] [expr {$y1 + 0.12}] [expr {$h1 + 1.4}] [expr {$y1 + 1.115}]
+topplate [expr {$h1 + 0.75}] $yc 0
+pin y metal3 [expr {$h1 + 0.75}] [expr {$y1 + 0.6}]
+
+# S: drains of M2, M3 and MB, source of M4
+upper [expr {$x2 - $h2}] $m4right 0
+pin s metal3 [expr {$x3 + $h3 + 1.25}] 0.6
+
+# sb: MB sources, its n-well tap and RBD below the well
+set tapb [expr {-$finger(MB) / 2.0 - 1.0}]
+set wellleft [expr {$xb - $hb - 0.6}]
+set wellright [expr {$xb + $hb + 0.6}]
+rect nwell $wellleft [expr {$tapb - 0.8}] $wellright [expr {$finger(MB) / 2.0 + 1.0}]
+tie [expr {$xb - $hb + 0.3}] [expr {$xb + $hb - 0.3}] $tapb nsd nsc
+lower [expr {$xb - $hb}] [expr {$xb + $hb}] 0
+set rbdleft [expr {$xb - $w(RBD) / 2.0}]
+set rbdlow [expr {$tapb - 4.5}]
+set rbdtop [res RBD $rbdleft $rbdlow]
+head RBD $rbdleft $rbdtop
+rect metal3 $rbdleft [expr {$rbdtop - 0.25}] [expr {$rbdleft + $w(RBD)}] [expr {$rbdtop + 0.25}]
+rect metal3 [expr {$xb - 2.0}] [expr {$rbdtop - 0.25}] [expr {$xb + 2.0}] -0.12
+stack 1 3 [expr {$xb - 2.0}] [expr {$tapb - 0.15}] [expr {$xb + 2.0}] [expr {$tapb + 0.15}]
+
+# rfout: M4 drains and RL
+lower [expr {$x4 - $h4}] $rlright 0
+set rltop [res RL $rlleft -0.61]
+head RL $rlleft -0.61
+pin rfout metal3 [expr {$rlleft - 0.75}] -0.6
+
+# vss: bands of M2 and M3, ties, RB, bypass bottom plates, all met on the spine.
+# The row tie stops short of MB's n-well.
+set tie1 [expr {$y1 - 2.0}]
+set tie2 0.0
+foreach name {M2 M3 M4} { set tie2 [expr {min($tie2, -$finger($name) / 2.0 - 0.75)}] }
+lower $spine [expr {$x3 + $h3}] 0
+tie $spine $h1 $tie1
+tie $spine [expr {$wellleft - 1.2}] $tie2
+tie [expr {$wellright + 1.2}] [expr {$strap + 2.0}] $tie2
+rect metal5 $spine [expr {$tie2 - 0.3}] [expr {$spine + 3.0}] [expr {$yc - 3.6}]
+stack 1 5 $spine [expr {$tie2 - 0.3}] [expr {$spine + 3.0}] [expr {$tie2 + 0.3}]
+stack 1 5 $spine [expr {$tie1 - 0.3}] [expr {$spine + 3.0}] [expr {$tie1 + 0.3}]
+stack 3 5 $spine -1.115 [expr {$spine + 3.0}] -0.12
+rect metal3 $spine [expr {$rbtop - 0.25}] [expr {$rbleft + $w(RB)}] [expr {$rbtop + 0.25}]
+head RB $rbleft $rbtop
+stack 3 5 $spine [expr {$rbtop - 0.25}] [expr {$spine + 3.0}] [expr {$rbtop + 0.25}]
+set cg1right [expr {$cc2left - 2.0}]
+rect metal5 [expr {$cg1right - 1.7}] [expr {$yc - 6.0}] [expr {$cg1right - 0.5}] [expr {$yc + 0.5}]
+rect metal5 [expr {$cg1right - 1.7}] [expr {$yc - 6.0}] [expr {$spine + 3.0}] [expr {$yc - 4.5}]
+rect metal5 $cg4right [expr {$yc + 1.0}] [expr {$strap + 2.0}] [expr {$yc + 4.0}]
+rect metal5 $strap [expr {$tie2 - 0.3}] [expr {$strap + 2.0}] [expr {$yc + 4.0}]
+stack 1 5 $strap [expr {$tie2 - 0.3}] [expr {$strap + 2.0}] [expr {$tie2 + 0.3}]
+pin vss metal5 [expr {$spine + 1.5}] 4.0
+
+# vdd: tops of RD and RL, bottom of RBD, bottom plate of CGB
+set vdd [expr {$y1 + 7.5}]
+rect metal3 $rdleft [expr {$rdtop - 0.25}] [expr {$rdleft + $w(RD)}] [expr {$vdd + 1.5}]
+head RD $rdleft $rdtop
+rect metal3 $rlleft [expr {$rltop - 0.25}] $rlright [expr {$vdd + 1.5}]
+head RL $rlleft $rltop
+rect metal3 $rdleft $vdd $rlright [expr {$vdd + 1.5}]
+pin vdd metal3 [expr {$rlleft + 1.0}] [expr {$vdd + 0.75}]
+set vdddrop [expr {$rbdleft + 1.0}]
+head RBD $rbdleft $rbdlow
+stack 3 4 $rbdleft [expr {$rbdlow - 0.25}] [expr {$rbdleft + $w(RBD)}] [expr {$rbdlow + 0.25}]
+rect metal4 $vdddrop [expr {$rbdlow - 0.25}] [expr {$vdddrop + 1.0}] [expr {$vdd + 1.5}]
+stack 3 5 $vdddrop $vdd [expr {$vdddrop + 1.0}] [expr {$vdd + 1.5}]
+rect metal5 $vdddrop $vdd [expr {$vdddrop + 1.0}] [expr {$yc + 0.5}]
+
+# g1: M1 gate up to the metal3 run under the caps, CG1 and RG1
+set g1run [expr {$yc - 2.0}]
+gate M1 0 $y1
+rect metal4 -0.5 [expr {$y1 + $finger(M1) / 2 + 0.4}] 0.5 [expr {$g1run + 0.5}]
+stack 3 4 -0.5 [expr {$g1run - 0.5}] 0.5 [expr {$g1run + 0.5}]
+set xg1 [expr {$cg1right - 3.8}]
+topplate $xg1 $yc
+rect metal4 [expr {$xg1 - 0.5}] [expr {$yc - 3.4}] [expr {$xg1 + 0.5}] [expr {$g1run + 0.5}]
+stack 3 4 [expr {$xg1 - 0.5}] [expr {$g1run - 0.5}] [expr {$xg1 + 0.5}] [expr {$g1run + 0.5}]
+set rg1left [expr {$xg1 - 3.0}]
+res RG1 $rg1left [expr {$g1run - $l(RG1) - 0.48}]
+rect metal3 $rg1left [expr {$g1run - 0.5}] 0.5 [expr {$g1run + 0.5}]
+head RG1 $rg1left $g1run
+rect metal2 [expr {$rg1left + 0.07}] [expr {$g1run - 0.185}] [expr {$rg1left + $w(RG1) - 0.07}] [expr {$g1run + 0.6}]
+pad RG1 $rg1left [expr {$g1run - $l(RG1) - 0.48}]
+pin vg1 metal2 [expr {$rg1left + 0.25}] [expr {$g1run - $l(RG1) - 0.78}]
+
+# g2: CC2 bottom plate down to the M2 gate strap, RG2 beside the spine
+bottomplate $xg2 $yc
+rect metal4 [expr {$xg2 - 0.5}] [expr {$finger(M2) / 2 + 0.4}] [expr {$xg2 + 0.5}] [expr {$yc - 2.2}]
+rect metal2 [expr {$xg2 - 0.8}] [expr {$finger(M2) / 2 + 0.075}] [expr {$x2 - $h2 + 0.5}] [expr {$finger(M2) / 2 + 0.9}]
+gate M2 $xg2 0
+set gfeed 14.0
+set rg2left [expr {$spine - 3.5}]
+res RG2 $rg2left [expr {$gfeed - $l(RG2) - 0.48}]
+rect metal2 $rg2left [expr {$gfeed - 0.185}] [expr {$xg2 + 0.5}] [expr {$gfeed + 0.185}]
+stack 2 4 [expr {$xg2 - 0.5}] [expr {$gfeed - 0.185}] [expr {$xg2 + 0.5}] [expr {$gfeed + 0.185}]
+pad RG2 $rg2left [expr {$gfeed - $l(RG2) - 0.48}]
+pin vb2 metal2 [expr {$rg2left + 0.25}] [expr {$gfeed - $l(RG2) - 0.78}]
+
+# g3: CC3 bottom plate down to the M3 gate strap
+bottomplate $x3 $yc
+gate M3 $x3 0
+rect metal4 [expr {$x3 - 0.5}] [expr {$finger(M3) / 2 + 0.4}] [expr {$x3 + 0.5}] [expr {$yc - 2.2}]
+set rg3left [expr {$x3 + 2.3}]
+res RG3 $rg3left [expr {$gfeed - $l(RG3) - 0.48}]
+rect metal2 [expr {$x3 - 0.5}] [expr {$gfeed - 0.185}] [expr {$rg3left + 0.5}] [expr {$gfeed + 0.185}]
+stack 2 4 [expr {$x3 - 0.5}] [expr {$gfeed - 0.185}] [expr {$x3 + 0.5}] [expr {$gfeed + 0.185}]
+pad RG3 $rg3left [expr {$gfeed - $l(RG3) - 0.48}]
+pin vb3 metal2 [expr {$rg3left + 0.25}] [expr {$gfeed - $l(RG3) - 0.78}]
+
+# gb: CGB top plate down to the MB gate strap. RGB is fed from higher up than
+# the others, because MB's longer fingers bring its gate strap up to RGB's pad.
+set gbfeed [expr {$gfeed + 0.8}]
+topplate $xb $yc
+gate MB $xb 0
+rect metal4 [expr {$xb - 0.5}] [expr {$finger(MB) / 2 + 0.4}] [expr {$xb + 0.5}] [expr {$yc - 2.2}]
+set rgbleft [expr {$xb + 2.3}]
+res RGB $rgbleft [expr {$gbfeed - $l(RGB) - 0.48}]
+rect metal2 [expr {$xb - 0.5}] [expr {$gbfeed - 0.185}] [expr {$rgbleft + 0.5}] [expr {$gbfeed + 0.185}]
+stack 2 4 [expr {$xb - 0.5}] [expr {$gbfeed - 0.185}] [expr {$xb + 0.5}] [expr {$gbfeed + 0.185}]
+pad RGB $rgbleft [expr {$gbfeed - $l(RGB) - 0.48}]
+pin vbb metal2 [expr {$rgbleft + 0.25}] [expr {$gbfeed - $l(RGB) - 0.78}]
+
+# g4: CG4 top plate down to the M4 gate strap, tapped under CG4
+set xg4 [expr {$cg4left + 3.0}]
+topplate $xg4 $yc
+gate M4 $xg4 0
+rect metal4 [expr {$xg4 - 0.5}] [expr {$finger(M4) / 2 + 0.4}] [expr {$xg4 + 0.5}] [expr {$yc - 2.2}]
+set rg4left [expr {$xg4 + 2.3}]
+res RG4 $rg4left [expr {$gfeed - $l(RG4) - 0.48}]
+rect metal2 [expr {$xg4 - 0.5}] [expr {$gfeed - 0.185}] [expr {$rg4left + 0.5}] [expr {$gfeed + 0.185}]
+stack 2 4 [expr {$xg4 - 0.5}] [expr {$gfeed - 0.185}] [expr {$xg4 + 0.5}] [expr {$gfeed + 0.185}]
+pad RG4 $rg4left [expr {$gfeed - $l(RG4) - 0.48}]
+pin vb4 metal2 [expr {$rg4left + 0.25}] [expr {$gfeed - $l(RG4) - 0.78}]
+
+# output
+select top cell
+drc check
+drc catchup
+puts "magic drc: [drc list count total] errors"
+file mkdir build/layout
+gds write build/layout/lna_core.gds
+quit -noprompt

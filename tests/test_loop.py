@@ -1,0 +1,85 @@
+import importlib.util
+import math
+import pathlib
+import re
+
+import pytest
+
+CASES = pathlib.Path(__file__).parent / "cases"
+BENCH = pathlib.Path(__file__).parents[1] / "benches" / "loop.py"
+
+# the loops of loop_stages.spice: poles from 10 kOhm with 15.9155 nF (1 kHz) and 159.155 pF (100 kHz)
+TWO_POLE = ("two", "xa1")
+THREE_POLE = ("three", "xb1")
+BELOW_UNITY = ("weak", "xc1")
+
+
+def two_pole(gain, first_hz, second_hz):
+    # |T| = 1 is a quadratic in f^2
+    a = 1 / (first_hz * second_hz) ** 2
+    b = 1 / first_hz ** 2 + 1 / second_hz ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * (1 - gain ** 2))) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / first_hz) + math.atan(unity / second_hz))
+    return unity, margin
+
+
+def three_equal_poles(gain, pole_hz):
+    # the phase reaches -180 degrees at sqrt(3) times the pole, where |T| is gain/8
+    ratio = math.sqrt(gain ** (2 / 3) - 1)
+    return ratio * pole_hz, 180 - 3 * math.degrees(math.atan(ratio)), 20 * math.log10(8 / gain)
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    spec = importlib.util.spec_from_file_location("loop_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    monkeypatch.setattr(module, "TOP", "")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return module
+
+
+def run(bench, monkeypatch, capsys, netlist, loops):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(bench, "LOOPS", loops)
+    status = bench.main()
+    printed = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+    return status, printed
+
+
+def test_two_pole_loop(bench, monkeypatch, capsys):
+    status, printed = run(bench, monkeypatch, capsys, CASES / "loop_stages.spice", [TWO_POLE])
+    unity_hz, margin = two_pole(100, 1e3, 1e5)
+    assert status == 0
+    assert printed["two_dc_gain_db"] == pytest.approx(40, abs=0.05)
+    assert printed["two_unity_mhz"] * 1e6 == pytest.approx(unity_hz, rel=0.01)
+    assert printed["two_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert printed["phase_margin_min_deg"] == printed["two_phase_margin_deg"]
+    assert "two_gain_margin_db" not in printed
+
+
+@pytest.mark.parametrize("loops", [[TWO_POLE, THREE_POLE], [THREE_POLE, TWO_POLE]])
+def test_least_margin_in_either_order(bench, monkeypatch, capsys, loops):
+    status, printed = run(bench, monkeypatch, capsys, CASES / "loop_stages.spice", loops)
+    unity_hz, margin, gain_margin = three_equal_poles(4, 1e3)
+    assert status == 0
+    assert printed["three_unity_mhz"] * 1e6 == pytest.approx(unity_hz, rel=0.01)
+    assert printed["three_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert printed["three_gain_margin_db"] == pytest.approx(gain_margin, abs=0.1)
+    assert printed["two_phase_margin_deg"] > margin + 20
+    assert printed["phase_margin_min_deg"] == printed["three_phase_margin_deg"]
+
+
+@pytest.mark.parametrize("netlist, loops", [
+    ("missing.spice", [TWO_POLE]),
+    ("loop_garbled.spice", [TWO_POLE]),
+    ("loop_stages.spice", [TWO_POLE, ("absent", "xq9")]),
+    ("loop_stages.spice", [TWO_POLE, BELOW_UNITY]),
+])
+def test_failures_print_no_least_margin(bench, monkeypatch, capsys, netlist, loops):
+    status, printed = run(bench, monkeypatch, capsys, CASES / netlist, loops)
+    assert status != 0
+    assert "phase_margin_min_deg" not in printed

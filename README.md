@@ -120,13 +120,16 @@ one corner, while designing:
     signoff sim signoff/lna.toml noise --corner typical
 
 The loop bench (`benches/loop.py`) measures the bias loops in lna_bias. Each loop is opened
-at one gate by moving that gate onto its own net behind a 0 V source that carries the AC
-drive, so the DC point and the gate's load stay as they are and the product netlist is not
-touched. The loop gain is T = -v(return)/v(gate), and the bench prints the unity-gain
-frequency, the phase margin and, where the phase reaches -180 degrees, the gain margin of
-each loop. The loops are named at the top of the script by the instance path of the broken
-device (for example `xdut.xbias.xmc4` for the vb4 loop), so a renamed or new bias device
-needs a line there. A loop whose gain never reaches unity fails the bench.
+at one gate, in the bench's own copy of the netlist. The gate moves onto a net of its own and
+reaches its driving net through a 0 V source, so the DC point and the gate's load stay as they
+are. One AC analysis drives that source and a second one drives a current into the driving
+net (Middlebrook's double injection), which gives the loop gain T with no error from the
+impedances on either side of the break. For a gate that draws no current, T is
+-v(return)/v(gate). The bench prints the unity-gain frequency, the phase margin and, where the
+phase reaches -180 degrees, the gain margin of each loop. The loops are named at the top of
+the script by the instance path of the broken device (for example `xdut.xbias.xmc4` for the
+vb4 loop), so a renamed or new bias device needs a line there. A loop whose gain never reaches
+unity fails the bench, as does a device that is not found.
 
 The corners in CI leave some crossings of the specification's ranges out. The ac, noise
 and tran benches run once at each of them, outside CI, and the figures go into
