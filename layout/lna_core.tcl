@@ -35,7 +35,8 @@ snap internal
 proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -68,50 +69,56 @@ proc tie {x1 x2 y {diffusion psd} {contact psc}} {
     rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
 }
 
-# MOS finger array centred on (x, y), gate strap on top, dummy poly at both ends
+# MOS finger array centred on (x, y), gate strap above or below, dummy poly at both ends
 set pitch 0.51
-proc mos {name x y} {
-    global w l n kind pitch half finger
+proc mos {name x y {strap 1}} {
+    global w l n kind pitch half finger up
+    set up($name) $strap
     set finger($name) [expr {double($w($name)) / $n($name)}]
     set half($name) [expr {$n($name) / 2.0 * $pitch + 0.15}]
     set f $finger($name)
     # the cell's corner is its n-well's for a PMOS, 0.31 um out from the diffusion
     set side [expr {$kind($name) eq "pmos" ? 0.31 : 0.0}]
     set below [expr {$kind($name) eq "pmos" ? 0.31 : 0.18}]
+    if {$strap < 0} { set below [expr {$below + 0.19}] }
     box [grid [expr {$x - $half($name) - $side}]]um [grid [expr {$y - $f / 2 - $below}]]um \
         [grid [expr {$x - $half($name) - $side}]]um [grid [expr {$y - $f / 2 - $below}]]um
     magic::gencell sg13g2::sg13_lv_$kind($name) $name w $f l $l($name) nf $n($name) m 1 \
-        guard 0 topc 1 botc 0 gate_ring 0 conn_gates 1 full_metal 1 viagate 100 viasrc 0 viadrn 0
+        guard 0 topc [expr {$strap > 0}] botc [expr {$strap < 0}] gate_ring 0 conn_gates 1 full_metal 1 viagate 100 viasrc 0 viadrn 0
     foreach side {-1 1} {
         set edge [expr {$x + $side * ($half($name) + 0.2)}]
         rect poly $edge [expr {$y - $f / 2 - 0.18}] [expr {$edge + $side * 0.13}] [expr {$y + $f / 2 + 0.18}]
     }
-    rect metal2 [expr {$x - $n($name) / 2.0 * $pitch}] [expr {$y + $f / 2 + 0.075}] \
-        [expr {$x + $n($name) / 2.0 * $pitch}] [expr {$y + $f / 2 + 0.9}]
+    rect metal2 [expr {$x - $n($name) / 2.0 * $pitch}] [expr {$y + $strap * ($f / 2 + 0.075)}] \
+        [expr {$x + $n($name) / 2.0 * $pitch}] [expr {$y + $strap * ($f / 2 + 0.9)}]
 }
 
 # source and drain columns up to metal3 bands over the fingers, one band each way.
 # Each column gets metal2 only under its own band, so that neighbouring columns
 # (drain and source) do not face each other in metal2 over the whole finger.
+# The bands keep 0.55 um clear of the finger centre, well over the metal3 space,
+# to cut the coupling between the two bands of each device.
+set inner 0.55
 proc bands {name x y ends} {
-    global n pitch finger
+    global n pitch finger inner
     set f $finger($name)
     for {set column 0} {$column <= $n($name)} {incr column} {
         set cx [expr {$x + ($column - $n($name) / 2.0) * $pitch}]
         set side [expr {($column % 2 == 0) == ($ends eq "upper") ? 1 : -1}]
         rect metal2 [expr {$cx - 0.1}] [expr {$y + $side * 0.12}] [expr {$cx + 0.1}] [expr {$y + $side * ($f / 2 - 0.135)}]
         rect via1 [expr {$cx - 0.1}] [expr {$y + $side * 0.165}] [expr {$cx + 0.1}] [expr {$y + $side * ($f / 2 - 0.18)}]
-        rect via2 [expr {$cx - 0.1}] [expr {$y + $side * 0.165}] [expr {$cx + 0.1}] [expr {$y + $side * 1.07}]
+        rect via2 [expr {$cx - 0.1}] [expr {$y + $side * ($inner + 0.045)}] [expr {$cx + 0.1}] [expr {$y + $side * 1.07}]
     }
 }
-proc upper {x1 x2 y} { rect metal3 $x1 [expr {$y + 0.12}] $x2 [expr {$y + 1.115}] }
-proc lower {x1 x2 y} { rect metal3 $x1 [expr {$y - 1.115}] $x2 [expr {$y - 0.12}] }
+proc upper {x1 x2 y} { global inner; rect metal3 $x1 [expr {$y + $inner}] $x2 [expr {$y + 1.115}] }
+proc lower {x1 x2 y} { global inner; rect metal3 $x1 [expr {$y - 1.115}] $x2 [expr {$y - $inner}] }
 
 # gate contact from the strap of a MOS up to metal4
 proc gate {name x y} {
-    global finger
-    set f $finger($name)
-    stack 2 4 [expr {$x - 0.5}] [expr {$y + $f / 2 + 0.4}] [expr {$x + 0.5}] [expr {$y + $f / 2 + 0.9}]
+    global finger up
+    set near [expr {$y + $up($name) * ($finger($name) / 2 + 0.4)}]
+    set far [expr {$y + $up($name) * ($finger($name) / 2 + 0.9)}]
+    stack 2 4 [expr {$x - 0.5}] [expr {min($near, $far)}] [expr {$x + 0.5}] [expr {max($near, $far)}]
 }
 
 # rppd strip with its lower head centred on (x, y); returns the upper head's centre
@@ -121,10 +128,11 @@ proc res {name x y} {
     magic::gencell sg13g2::rppd $name w $w($name) l $l($name) bar 0 guard 0
     return [expr {$y + $l($name) + 0.48}]
 }
-# via2 onto a resistor head
+# via2 onto a resistor head, with its own metal3 where a narrow band leaves it bare
 proc head {name x y} {
     global w
     rect via2 [expr {$x + 0.12}] [expr {$y - 0.14}] [expr {$x + $w($name) - 0.12}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x + 0.07}] [expr {$y - 0.2}] [expr {$x + $w($name) - 0.07}] [expr {$y + 0.2}]
 }
 
 proc cap {name x y} {
@@ -175,9 +183,10 @@ set m4right [expr {$x4 + $h4}]
 set rlleft [expr {$m4right + 3.0}]
 set rlright [expr {$rlleft + $w(RL)}]
 
-# transistors
+# transistors. M2's gate strap goes below, beside its vss columns, because M2's
+# gain multiplies any coupling from g2 to s at the input.
 mos M1 0 $y1
-mos M2 $x2 0
+mos M2 $x2 0 -1
 mos M3 $x3 0
 mos MB $xb 0
 mos M4 $x4 0
@@ -205,23 +214,23 @@ lower $rbleft $h1 $y1
 set rbtop [res RB $rbleft [expr {$y1 - 0.61}]]
 head RB $rbleft [expr {$y1 - 0.61}]
 rect metal5 [expr {-$h1 - 1.4}] [expr {$y1 - 1.115}] [expr {-$h1 - 0.1}] [expr {$yc - 1.0}]
-stack 3 5 [expr {-$h1 - 1.4}] [expr {$y1 - 1.115}] [expr {-$h1 - 0.1}] [expr {$y1 - 0.12}]
+stack 3 5 [expr {-$h1 - 1.4}] [expr {$y1 - 1.115}] [expr {-$h1 - 0.1}] [expr {$y1 - $inner}]
 topplate [expr {-$h1 - 0.75}] $yc 0
-pin rfin metal3 [expr {$rbleft + 1.0}] [expr {$y1 - 0.6}]
+pin rfin metal3 [expr {$rbleft + 1.0}] [expr {$y1 - 0.9}]
 
 # Y: M1 drains, RD, top plate of CC3
 set rdleft [expr {$h1 + 1.5}]
 upper [expr {-$h1}] [expr {$rdleft + $w(RD)}] $y1
 set rdtop [res RD $rdleft [expr {$y1 + 0.61}]]
 head RD $rdleft [expr {$y1 + 0.61}]
-rect metal5 [expr {$h1 + 0.1}] [expr {$y1 + 0.105}] [expr {$h1 + 1.4}] [expr {$yc - 1.0}]
-stack 3 5 [expr {$h1 + 0.1}] [expr {$y1 + 0.12}] [expr {$h1 + 1.4}] [expr {$y1 + 1.115}]
+rect metal5 [expr {$h1 + 0.1}] [expr {$y1 + $inner}] [expr {$h1 + 1.4}] [expr {$yc - 1.0}]
+stack 3 5 [expr {$h1 + 0.1}] [expr {$y1 + $inner}] [expr {$h1 + 1.4}] [expr {$y1 + 1.115}]
 topplate [expr {$h1 + 0.75}] $yc 0
-pin y metal3 [expr {$h1 + 0.75}] [expr {$y1 + 0.6}]
+pin y metal3 [expr {$h1 + 0.75}] [expr {$y1 + 0.9}]
 
 # S: drains of M2, M3 and MB, source of M4
 upper [expr {$x2 - $h2}] $m4right 0
-pin s metal3 [expr {$x3 + $h3 + 1.25}] 0.6
+pin s metal3 [expr {$x3 + $h3 + 1.25}] 0.9
 
 # sb: MB sources, its n-well tap and RBD below the well
 set tapb [expr {-$finger(MB) / 2.0 - 1.0}]
@@ -235,20 +244,23 @@ set rbdlow [expr {$tapb - 4.5}]
 set rbdtop [res RBD $rbdleft $rbdlow]
 head RBD $rbdleft $rbdtop
 rect metal3 $rbdleft [expr {$rbdtop - 0.25}] [expr {$rbdleft + $w(RBD)}] [expr {$rbdtop + 0.25}]
-rect metal3 [expr {$xb - 2.0}] [expr {$rbdtop - 0.25}] [expr {$xb + 2.0}] -0.12
+rect metal3 [expr {$xb - 2.0}] [expr {$rbdtop - 0.25}] [expr {$xb + 2.0}] -$inner
 stack 1 3 [expr {$xb - 2.0}] [expr {$tapb - 0.15}] [expr {$xb + 2.0}] [expr {$tapb + 0.15}]
 
 # rfout: M4 drains and RL
 lower [expr {$x4 - $h4}] $rlright 0
 set rltop [res RL $rlleft -0.61]
 head RL $rlleft -0.61
-pin rfout metal3 [expr {$rlleft - 0.75}] -0.6
+pin rfout metal3 [expr {$rlleft - 0.75}] -0.9
 
 # vss: bands of M2 and M3, ties, RB, bypass bottom plates, all met on the spine.
 # The row tie stops short of MB's n-well.
 set tie1 [expr {$y1 - 2.0}]
 set tie2 0.0
-foreach name {M2 M3 M4} { set tie2 [expr {min($tie2, -$finger($name) / 2.0 - 0.75)}] }
+foreach name {M2 M3 M4} {
+    set clear [expr {$up($name) > 0 ? 0.75 : 1.6}]
+    set tie2 [expr {min($tie2, -$finger($name) / 2.0 - $clear)}]
+}
 lower $spine [expr {$x3 + $h3}] 0
 tie $spine $h1 $tie1
 tie $spine [expr {$wellleft - 1.2}] $tie2
@@ -256,7 +268,7 @@ tie [expr {$wellright + 1.2}] [expr {$strap + 2.0}] $tie2
 rect metal5 $spine [expr {$tie2 - 0.3}] [expr {$spine + 3.0}] [expr {$yc - 3.6}]
 stack 1 5 $spine [expr {$tie2 - 0.3}] [expr {$spine + 3.0}] [expr {$tie2 + 0.3}]
 stack 1 5 $spine [expr {$tie1 - 0.3}] [expr {$spine + 3.0}] [expr {$tie1 + 0.3}]
-stack 3 5 $spine -1.115 [expr {$spine + 3.0}] -0.12
+stack 3 5 $spine -1.115 [expr {$spine + 3.0}] -$inner
 rect metal3 $spine [expr {$rbtop - 0.25}] [expr {$rbleft + $w(RB)}] [expr {$rbtop + 0.25}]
 head RB $rbleft $rbtop
 stack 3 5 $spine [expr {$rbtop - 0.25}] [expr {$spine + 3.0}] [expr {$rbtop + 0.25}]
@@ -302,8 +314,8 @@ pin vg1 metal2 [expr {$rg1left + 0.25}] [expr {$g1run - $l(RG1) - 0.78}]
 
 # g2: CC2 bottom plate down to the M2 gate strap, RG2 beside the spine
 bottomplate $xg2 $yc
-rect metal4 [expr {$xg2 - 0.5}] [expr {$finger(M2) / 2 + 0.4}] [expr {$xg2 + 0.5}] [expr {$yc - 2.2}]
-rect metal2 [expr {$xg2 - 0.8}] [expr {$finger(M2) / 2 + 0.075}] [expr {$x2 - $h2 + 0.5}] [expr {$finger(M2) / 2 + 0.9}]
+rect metal4 [expr {$xg2 - 0.5}] [expr {-$finger(M2) / 2 - 0.9}] [expr {$xg2 + 0.5}] [expr {$yc - 2.2}]
+rect metal2 [expr {$xg2 - 0.8}] [expr {-$finger(M2) / 2 - 0.075}] [expr {$x2 - $h2 + 0.5}] [expr {-$finger(M2) / 2 - 0.9}]
 gate M2 $xg2 0
 set gfeed 14.0
 set rg2left [expr {$spine - 3.5}]
