@@ -11,39 +11,39 @@ T {MN1: 2 of MN0's 8 fingers,
 T {MP0: PMOS master, 16 fingers of 5u at 25 uA.
 Weak inversion, so the feeders
 saturate at a small V_SD} 870 -490 0 0 0.25 0.25 {}
-T {MP1: 36 fingers, 57.6 uA} 1470 -490 0 0 0.25 0.25 {}
-T {MR1: copies M1 at 1/20
-(50u ng=20 to 2.5u ng=1).
-I1 = 20 x 57.6 uA = 1.15 mA} 1470 -230 0 0 0.25 0.25 {}
-T {RB1: R_B x 20 = 4.14 kohm (R_B is 10u x 7.7u).
-l is 20 x 7.7u less the contact ends,
+T {MP1: 45 fingers, 72 uA} 1470 -490 0 0 0.25 0.25 {}
+T {MR1: copies M1 at 1/16
+(40u ng=16 to 2.5u ng=1).
+I1 = 16 x 72 uA = 1.15 mA} 1470 -230 0 0 0.25 0.25 {}
+T {RB1: R_B x 16 = 2.98 kohm (R_B is 10u x 6.9u).
+l is 16 x 6.9u plus the contact ends,
 which do not scale. vg1 = I1 R_B + V_GS1} 1470 -50 0 0 0.25 0.25 {}
-T {MP2: 64 fingers, 102 uA} 2170 -490 0 0 0.25 0.25 {}
+T {MP2: 70 fingers, 112 uA} 2170 -490 0 0 0.25 0.25 {}
 T {MC2: copies M4 at its density
-(4.1 mA in 140u), 3.5u
-at 102 uA, so s2 sits at V(S)} 2170 -230 0 0 0.25 0.25 {}
-T {MR2: copies M2 at 1/80
-(200u ng=80 to 2.5u ng=1).
-I2 = 80 x 102 uA = 8.2 mA} 2170 70 0 0 0.25 0.25 {}
+(3.8 mA in 140u), 4.15u
+at 112 uA, so s2 sits at V(S)} 2170 -230 0 0 0.25 0.25 {}
+T {MR2: copies M2 at 1/76
+(190u ng=76 to 2.5u ng=1).
+I2 = 76 x 112 uA = 8.5 mA} 2170 70 0 0 0.25 0.25 {}
 T {C2: 3.8 pF keeps replica
 noise off M2's gate} 1670 -130 0 0 0.25 0.25 {}
-T {MP3: 108 fingers, 173 uA} 2870 -490 0 0 0.25 0.25 {}
+T {MP3: 97 fingers, 155 uA} 2870 -490 0 0 0.25 0.25 {}
 T {MC3: copies M4 at its density,
-5.9u at 173 uA} 2870 -230 0 0 0.25 0.25 {}
+5.75u at 155 uA} 2870 -230 0 0 0.25 0.25 {}
 T {MR3: copies M3 at 1/11
 (33u ng=11 to 3u ng=1).
-I3 = 11 x 173 uA = 1.9 mA. Same 3u
+I3 = 11 x 155 uA = 1.7 mA. Same 3u
 finger as M3, because a 1.5u finger
 carries 12 % less current per um} 2870 70 0 0 0.25 0.25 {}
 T {C3: 3.8 pF keeps replica
 noise off M3's gate} 2370 -130 0 0 0.25 0.25 {}
 T {MP4: 16 fingers, 26 uA into sense} 3670 -490 0 0 0.25 0.25 {}
-T {MC4: copies M4, 0.88u at 26 uA,
+T {MC4: copies M4, 0.95u at 26 uA,
 M4's density. V(S) sits
 near the drop on RS} 3670 -230 0 0 0.25 0.25 {}
 T {C4: 0.9 pF makes sense the
 dominant pole of the vb4 loop} 3170 -130 0 0 0.25 0.25 {}
-T {RS: 10.8 kohm, 26 uA x RS = 0.28 V,
+T {RS: 10.6 kohm, 26 uA x RS = 0.28 V,
 so M2 and M4 share the headroom
 at 1.08 V} 3670 -50 0 0 0.25 0.25 {}
 T {MP5: 16 fingers, 25 uA pull-up for vb4,
@@ -174,8 +174,8 @@ C {lab_pin.sym} 800 -480 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 -320 0 0 {name=l8 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -480 0 0 {name=MP1
 l=0.5u
-w=180u
-ng=36
+w=225u
+ng=45
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 1400 -220 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 -320 0 0 {name=l12 sig_type=std_logic lab=vg1}
 C {sg13g2_pr/rppd.sym} 1320 60 0 0 {name=RB1
 w=10u
-l=159.1u
+l=114.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -201,8 +201,8 @@ m=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l13 sig_type=std_logic lab=source1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -480 0 0 {name=MP2
 l=0.5u
-w=320u
-ng=64
+w=350u
+ng=70
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 2100 -480 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 -480 0 0 {name=l15 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -220 0 0 {name=MC2
 l=0.13u
-w=3.5u
+w=4.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -237,8 +237,8 @@ spiceprefix=X}
 C {lab_pin.sym} 1860 -200 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MP3
 l=0.5u
-w=540u
-ng=108
+w=485u
+ng=97
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 2800 -480 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2640 -480 0 0 {name=l24 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -220 0 0 {name=MC3
 l=0.13u
-w=5.9u
+w=5.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -282,7 +282,7 @@ C {lab_pin.sym} 3600 -480 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3440 -480 0 0 {name=l33 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -220 0 0 {name=MC4
 l=0.13u
-w=0.88u
+w=0.948u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -327,7 +327,8 @@ C {lab_pin.sym} 4220 -310 0 1 {name=l42 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 4140 -220 0 0 {name=l43 sig_type=std_logic lab=sense}
 T {MBR: copies the bleed MB at 1/24, two 5u fingers,
 with RBR at 24 x RBD (0.5u wide, same length).
-MNB sinks 238 uA, so I_bleed = 5.7 mA} 4870 -490 0 0 0.25 0.25 {}
+MNB sinks 250 uA, so I_bleed = 6.0 mA
+(6.3 mA in the core, whose V_SD is larger)} 4870 -490 0 0 0.25 0.25 {}
 T {MNF: follower from dbb to vbb, wide and in weak
 inversion so that its small V_GS keeps MBR saturated.
 MBR is not a diode, because vbb sits only 0.05 to 0.35 V
@@ -366,7 +367,7 @@ C {lab_pin.sym} 4920 -220 0 1 {name=l46 sig_type=std_logic lab=sbr}
 C {lab_pin.sym} 4920 -250 0 1 {name=l47 sig_type=std_logic lab=sbr}
 C {sg13g2_pr/rppd.sym} 4920 -330 0 0 {name=RBR
 w=0.5u
-l=1.5u
+l=1.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -376,8 +377,8 @@ C {lab_pin.sym} 4920 -360 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4920 -300 0 1 {name=l49 sig_type=std_logic lab=sbr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 60 0 0 {name=MNB
 l=2u
-w=19u
-ng=19
+w=20u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}

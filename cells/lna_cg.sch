@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {M1 common gate, 50u at 1.15 mA: half the
-first cut's width halves C_gd on y} 820 -40 0 0 0.3 0.3 {}
-T {R_d 300 ohm, V(y) about 0.85 V} 820 -200 0 0 0.3 0.3 {}
-T {R_B 210 ohm, V(x) about 0.24 V,
+T {M1 common gate, 40u at 1.15 mA: a third of the
+first cut's width, so C_gd on y drops with it} 820 -40 0 0 0.3 0.3 {}
+T {R_d 290 ohm, V(y) about 0.87 V} 820 -200 0 0 0.3 0.3 {}
+T {R_B 186 ohm, V(x) about 0.21 V,
 keeps vg1 low enough at slow_cold} 820 130 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
 T {bypass 3 pF,
@@ -39,14 +39,14 @@ C {lab_pin.sym} 120 -260 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 260 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1
 l=0.13u
-w=50u
-ng=20
+w=40u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 -170 0 0 {name=RD
 w=5u
-l=5.7u
+l=5.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -54,7 +54,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RB
 w=10u
-l=7.7u
+l=6.9u
 model=rppd
 body=vss
 spiceprefix=X

@@ -4,21 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {R_L about 100 ohm, 10u wide to keep its
-capacitance off rfout. I_L R_L about 0.41 V} 1000 -290 0 0 0.3 0.3 {}
-T {M4 cascode at 4.2 mA, holds s at low
+T {R_L 98 ohm, 10u wide to keep its
+capacitance off rfout. I_L R_L about 0.39 V} 1000 -290 0 0 0.3 0.3 {}
+T {M4 cascode at 3.9 mA, holds s at low
 impedance so Cgd2 is not multiplied at x} 1000 -70 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
 T {bypass 3 pF,
 10 ohm at 5.5 GHz} 140 20 0 0 0.3 0.3 {}
-T {MB bleeds 6 mA of I2 + I3 into s as a current source.
+T {MB bleeds 6.3 mA of I2 + I3 into s as a current source.
 A bleed resistor shunted a quarter of the signal
 current at s and lost current at 1.08 V} 1380 60 0 0 0.3 0.3 {}
-T {RBD 38 ohm degeneration, keeps the
+T {RBD 36 ohm degeneration, keeps the
 bleed's noise near that of a resistor.
 MB's well is tied to its source} 1380 -20 0 0 0.3 0.3 {}
 T {gate bypassed to vdd} 1000 200 0 0 0.3 0.3 {}
-T {M3 1.9 mA,
+T {M3 1.7 mA,
 sized with R_d for the cancelling} 780 330 0 0 0.3 0.3 {}
 T {C_c3 0.94 pF, over 10 C_in3
 (k3 about 0.94 at 5.5 GHz)} 20 380 0 0 0.3 0.3 {}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1320 100 0 1 {name=l15 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1320 70 0 1 {name=l16 sig_type=std_logic lab=sb}
 C {sg13g2_pr/rppd.sym} 1320 -20 0 0 {name=RBD
 w=12u
-l=1.5u
+l=1.4u
 model=rppd
 body=vss
 spiceprefix=X

@@ -117,8 +117,10 @@ The first cut was read again against its own runs, with its benches run unchange
 the specification's ranges and with capacitance added at rfin. The findings L1 to L8 and the fixes
 carried into the design follow. The change of the bleed from a resistor to a PMOS current source
 was then read by a reviewer who had no part in it, working from the plan and a scratch deck, and
-its findings are P1 to P6. Figures are schematic runs of the project's benches through
-``signoff sim`` unless a row says otherwise.
+its findings are P1 to P6. Figures are runs of the project's benches through ``signoff sim`` on
+the extracted core with lna_bias as its schematic, unless a row says schematic. The margins
+V_DS - V_DSAT take V_DSAT from each device's replica in lna_bias, because the extracted core
+keeps no device names.
 
 .. list-table::
    :header-rows: 1
@@ -134,92 +136,103 @@ its findings are P1 to P6. Figures are schematic runs of the project's benches t
      - At ff, 1.08 V, 85 C with wcs passives M4 sat 0.19 V into triode and gain was 9.1 dB,
        because the resistor bleed's current fell with vdd and pushed more current into R_L.
      - The bleed is a PMOS current source set from iref (MB and its replica MBR), so I_L stays
-       near 3.5 to 3.9 mA at every corner, and R_L, V(S) and M4 were retuned together. M4 keeps
-       0.09 V above V_DSAT at fast_hot and the least gain there is 12.3 dB. At slow it is
-       11.8 dB, so the row gain stays open.
+       near 3.9 mA at every corner, and R_L, V(S) and M4 were retuned together. M4 keeps
+       0.064 V above V_DSAT at fast_hot. The least gain is 11.4 dB there and 10.9 dB at slow,
+       so the row gain stays open.
      - The corner fast_hot in ``signoff/lna.limits.toml``, the ac bench's ``margin_m2`` to
        ``margin_m4`` and ``margin_mb``, and ``make crossings``.
    * - L2
      - major
      - M4 kept only 54 mV at typical and vb4 sat at vdd at slow, slow_cold and fast_hot, where
        the vb4 loop no longer regulated.
-     - RS sets V(S) near 0.34 V, so M2 keeps at least 0.09 V and M4 at least 0.09 V at every
-       corner. With RS 7 % longer the loop opened at slow_cold again (see the design failures).
-     - ac bench margins at every corner, and the loop bench, which fails when the loop gain never
+     - RS sets V(S) near 0.32 V, so M2 keeps at least 0.066 V, M3 0.056 V and M4 0.064 V at
+       every corner, and the vb4 loop regulates at every corner. With RS 7 % longer the loop
+       opened at slow_cold again (see the design failures).
+     - ac bench margins at every corner, and the loop bench, which fails when a loop gain never
        reaches unity.
    * - L3
      - major
      - M1 at 120 um put about 70 fF of C_gd on Y.
-     - M1 is 50 um at 1.15 mA, with R_d at 310 ohm, R_B at 207 ohm and M3 retuned for the
-       cancelling at 6 GHz. vg1 is 0.93 V at slow_cold, with MP1 0.057 V above V_DSAT.
-     - ``make sweep-m1`` (table in ``doc/sweep_m1.md``), the scratch search recorded in the
-       design failures, and the noise bench's ``share_m1`` (0.027 at typical). A narrower M1
-       lowers NF by 0.06 dB but takes vg1 out of its window at slow_cold.
+     - M1 is 40 um at 1.15 mA, with R_d at 290 ohm, R_B at 186 ohm and M3 retuned for the
+       cancelling at 6 GHz. vg1 is 0.92 V at slow_cold, with MP1 0.061 V above V_DSAT.
+     - ``make sweep-m1`` (table in ``doc/sweep_m1.md``, schematic without wire loads), where a
+       narrower M1 takes vg1 out of its window at slow_cold, the search recorded in the design
+       failures, and the noise split of ``tools/design.toml`` (M1's share 0.016 at typical,
+       schematic).
    * - L4
      - major
      - NF rose from 3.56 dB at 1 GHz to 4.64 dB at 6.3 GHz with 0.5 pF at the input.
-     - M1's smaller width and the larger M4 current density bring the input to 471 fF
-       (``cin_6g_ff`` at typical). NF at typical is 4.43 dB, so nf_typical stays open.
+     - The input is 486 fF at 6 GHz on the extracted core (``cin_6g_ff`` at typical), of
+       which about 57 fF is the wiring and coupler plate at g2. NF at typical is 4.78 dB, so
+       nf_typical stays open.
      - noise bench ``nf_5g_db`` to ``nf_6g_db`` and the ac bench's ``cin_6g_ff``.
    * - L5
      - major
      - S11 was -7.70 dB at typical and -6.47 dB with 100 fF added at rfin.
-     - S11 is -7.93 dB at typical and at most -7.70 dB over the corners. The -8.5 dB aim at
-       typical is not reached, so 50 fF of pad takes the row to about -7.3 dB.
+     - S11 is -7.62 dB at typical and -7.44 dB at worst (fast_hot). The -8.5 dB aim at typical
+       is not reached, so a 50 fF pad would take the row close to -7 dB.
      - ac bench ``s11_max_db``. The bench with 0, 50 and 100 fF at rfin comes with the datasheet.
    * - L6
      - major
      - The stability of the loop that sets vb4 was not shown.
      - ``benches/loop.py`` breaks each bias loop at a gate for AC with its DC point closed and
-       prints the phase margins. The least is 96 degrees, at typical.
+       prints the phase margins of the vb4, vb2, vb3 and vbb loops. The least is 96 degrees, in
+       the vb4 loop at typical.
      - Row loop_stability at every corner.
    * - L7
      - minor
      - The planted fault on M3's coupler is caught by S11, not by the noise that it uncancels.
-     - Not changed yet, because the nf row still misses at slow and fast_hot.
-     - The fault's ``fails`` entry.
+     - Not changed, because the nf row still misses at slow and fast_hot. The fault is now a
+       slip in the drawn core (CC3's top plate fed from the rfin riser), since the schematic
+       of lna_core no longer reaches the simulation.
+     - The fault's ``fails`` entry in ``signoff/lna.toml``.
    * - L8
      - minor
      - The drawn core's wiring can break the gain row.
-     - The first drawing of the core (before the bleed change) extracted rfin at 36.8 fF, y at
-       10.1 fF, s at 46.3 fF and rfout at 8.6 fF to vss, with 23.9 fF from rfin to y and 21.9 fF
-       from rfout to s, and lost about 0.85 dB of least gain against its schematic. Most of the
-       load on rfin was the bottom plate of CC2, so the couplers now have their bottom plates on
-       the gate side (g2 and g3), where they cost under 1 % of the coupler ratio.
-     - Row core_gain on the extracted core (``signoff/lna_core.toml``).
+     - It does. The drawn core costs about 1.2 dB of least gain, 0.3 dB of NF and 0.9 dB of
+       S11 against its schematic without wire loads. The couplers' bottom plates were moved to
+       the gate side, which takes them off the nets X and Y, but CC2's 51 fF still reaches X
+       through the coupler. M2's gate strap moved to its source side (s to g2 from 7.7 to
+       4.9 fF) and the finger bands were spaced (s from 140 to 121 fF in all). Extracted
+       capacitance to vss: rfin 10 fF, y 4.5 fF, s 41 fF, rfout 3.6 fF, against the first
+       cut's estimates of 20, 10, 15 and 15 fF, plus couplings of s to MB's source (40 fF) and
+       to rfout (22 fF).
+     - Row core_gain on the extracted core (``signoff/lna_core.toml``) and ``make layout-caps``.
    * - P1
      - blocker
      - A diode-connected replica of the bleed needs vbb below ground at slow, so its NMOS sink
        runs in triode and the bleed falls to about half its current.
      - MB and MBR have their wells tied to their sources, MB is 240 um at L = 0.13 um, and the
-       follower MNF drives vbb from the replica's drain, so the sink MNB keeps 0.2 V above
-       V_DSAT at slow. vbb is 0.05 V at slow_cold and 0.09 V at slow.
-     - ac bench ``bias_vbb``, ``margin_mnb`` and ``copy_mb`` at every corner.
+       weak-inversion follower MNF drives vbb from the replica's drain, so the sink MNB keeps
+       0.058 V above V_DSAT at slow. vbb is 0.067 V at slow_cold and 0.11 V at slow.
+     - ac bench ``bias_vbb``, ``margin_mnb`` and ``margin_mbr`` at every corner.
    * - P2
      - blocker
      - No size of the proposed bleed gives both vbb above 0.2 V and NF under 5.0 dB at slow.
-     - Not fixed. NF at slow is 5.15 dB and the row nf stays open.
-     - noise bench at slow, ``share_bleed``.
+     - Not fixed. NF at slow is 5.55 dB and the row nf stays open.
+     - noise bench at slow, and ``share_bleed`` from the noise split.
    * - P3
      - major
      - MB was only 0.04 V above V_DSAT at slow at 56 uA/um, and its output conductance doubled
        there.
-     - MB runs at 27 uA/um and keeps 0.18 V above V_DSAT at fast_hot and 0.21 V at slow.
+     - MB runs at 26 uA/um and keeps at least 0.24 V above V_DSAT (replica estimate) at every
+       corner.
      - ac bench ``margin_mb``.
    * - P4
      - major
      - The bleed adds 0.18 to 0.23 to F - 1, more than the resistor it replaces.
-     - Accepted for the 0.9 dB of gain it brings. The share is 0.19 at typical and 0.25 at slow.
-     - noise bench ``share_bleed``.
+     - Accepted for the 0.9 dB of gain it brings. Its share is 0.19 at typical and 0.26 at
+       slow (schematic).
+     - The noise split ``share_bleed`` (``signoff sim tools/design.toml split --schematic``).
    * - P5
      - minor
      - The replica and MB sit at different V_SD, so the bleed errs from its ratio.
-     - MB carries 25.6 to 28.2 times its replica against the drawn ratio of 24, which keeps I_L
-       between 3.2 and 3.9 mA. All 40 mismatch samples at slow pass, with NF of 5.04 to
-       5.29 dB.
-     - ac bench ``copy_mb`` and the mismatch row.
+     - The bleed carries 6.3 mA against the 6.0 mA of its drawn ratio at typical, which keeps
+       I_L near 3.9 mA. The mismatch run at slow keeps every sample's operating point in its
+       window, but its NF misses (see signoff/pending).
+     - ac bench ``bias_rfout`` and the mismatch row.
    * - P6
      - minor
      - The bias block grows past its 0.5 mA budget.
-     - Accepted. The power row is 14.8 mW at typical against 20 mW.
+     - Accepted at about 0.8 mA. The power row is met with 14.7 mW at typical against 20 mW.
      - tran bench ``power_mw``.

@@ -2,20 +2,20 @@
 
 # sizes from the schematics: w and l in um, n fingers for a MOS
 set sizes {
-    M1  nmos   50   0.13  20
-    M2  nmos  200   0.13  80
-    M3  nmos   33   0.13  11
-    M4  nmos  140   0.13  56
-    MB  pmos  240   0.13  48
+    M1  nmos    40   0.13  16
+    M2  nmos   190   0.13  76
+    M3  nmos    33   0.13  11
+    M4  nmos   140   0.13  56
+    MB  pmos   240   0.13  48
     CG1 cmim   45   45    1
-    CC2 cmim   60   60    1
+    CC2 cmim    60   60    1
     CC3 cmim   25   25    1
     CG4 cmim   45   45    1
     CGB cmim   45   45    1
-    RD  rppd    5    5.7  1
-    RB  rppd   10    7.7  1
-    RL  rppd   10    3.5  1
-    RBD rppd   12    1.5  1
+    RD  rppd     5   5.3   1
+    RB  rppd    10   6.9   1
+    RL  rppd    10   3.5   1
+    RBD rppd    12   1.4   1
     RG1 rppd    0.5 10    1
     RG2 rppd    0.5 10    1
     RG3 rppd    0.5 10    1

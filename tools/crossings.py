@@ -134,7 +134,7 @@ def main():
         cells = [cell(figures.get(name), bounds.get(f"{bench}.{name}")) if owner == bench else "" for owner, name, _ in columns]
         rows.append(f"| {crossing} | {bench} | " + " | ".join(cells) + f" | {'; '.join(notes)} |")
 
-    wire_loads = " Schematic netlists carry the estimated wire loads." if any("chematic" in netlist for netlist in netlists) else ""
+    wire_loads = " The cells not named there are simulated from their extracted layout." if any("chematic of" in netlist for netlist in netlists) else ""
     text = "\n".join([
         "# Benches at the crossings of the specification's ranges",
         "",

@@ -34,7 +34,7 @@ M2 senses X and M3 senses Y. The noise of M1 cancels when gm3 R_d matches
 k2 gm2 (R_s || R_B), where k2 is the coupler ratio at M2's gate, and the sizes were then
 tuned by simulation with the phase of both paths at 6 GHz in view. The cascode M4 keeps
 M2's C_gd from being multiplied at the input. The PMOS MB feeds about 6.3 mA of M2's and M3's
-current into S, so that R_L carries only 3.5 to 3.9 mA and M4 keeps its V_DS at 1.08 V. MB is a
+current into S, so that R_L carries only about 3.9 mA and M4 keeps its V_DS at 1.08 V. MB is a
 current source with a 38 ohm rppd in its source, so it takes little of the signal current at S,
 which the resistor bleed of the first cut did (a quarter of it).
 
@@ -49,8 +49,8 @@ MC3), and the follower MNF that drives the bleed's gate from its replica.
 
 | Port | Direction | DC level (typical) | Use |
 |---|---|---|---|
-| rfin | in | 0.24 V | RF input, driven through a DC block |
-| rfout | out | 0.86 V | to the mixer, which is AC-coupled |
+| rfin | in | 0.21 V | RF input, driven through a DC block |
+| rfout | out | 0.82 V | to the mixer, which is AC-coupled |
 | iref | in | 0.62 V | 100 uA reference current sunk into the IP |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | supply | 0 V | |
@@ -71,36 +71,44 @@ The schematics are hand-drawn in xschem with the kit's symbols and are netlisted
 
 ## Results
 
-Schematic figures, with estimated wire loads, from the whole `signoff run signoff/lna.toml`
-that `bash .ci/run` makes on a clean clone of this design. No layout is extracted yet, so
-no figure here is from an extracted layout, and no real-number model exists yet.
+Figures from the extracted core (Magic, capacitance only) with lna_bias as its schematic,
+from the whole `signoff run signoff/lna.toml` that `bash .ci/run` makes on a clean clone of
+this design. The Rollett rows are run on the same extracted netlist. No real-number model
+exists yet.
 
-| Row | Limit | typical | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| Transient gain at 5.5 GHz from power-up (dB) | at least 12 | 13.13 | 10.80 (missed) | 13.27 | 13.98 |
-| Gain, least over 5 to 6 GHz (dB) | at least 12 | 12.67 | 10.33 (missed) | 12.77 | 13.56 |
-| Flatness over 5 to 6 GHz (dB) | at most 1 | 0.96 | 1.02 (missed) | 1.08 (missed) | 0.87 |
-| S11, greatest over 5 to 6 GHz (dB) | at most -7 | -7.70 | -7.78 | -7.66 | -7.50 |
-| NF, greatest over 5 to 6 GHz (dB) | at most 4.0 at typical, 5.0 at every corner | 4.55 (missed 4.0) | 5.61 (missed) | 3.90 | 3.78 |
-| Rollett K, least over 0.1 to 30 GHz | above 1 | 24.8 | 16.2 | 25.3 | 41.4 |
-| Magnitude of det S, greatest over 0.1 to 30 GHz | below 1 | 0.45 | 0.46 | 0.48 | 0.43 |
-| NF and S11 yield, 40 mismatch samples, slow | at least 38 of 40 | | 0 of 40 (missed) | | |
-| Power (mW) | at most 20 | 14.2 | | | |
-| IIP3, stretch (dBm) | at least -12 | -3.1 | | | |
-| NF, stretch (dB) | at most 3.5 | 4.55 (missed) | | | |
+| Row | Limit | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|
+| Transient gain at 5.5 GHz from power-up (dB) | at least 12 | 12.47 | 11.43 (missed) | 13.19 | 13.18 | 11.9 (missed) |
+| Gain, least over 5 to 6 GHz (dB) | at least 12 | 12.0 | 10.9 (missed) | 12.7 | 12.8 | 11.4 (missed) |
+| Flatness over 5 to 6 GHz (dB) | at most 1 | 0.98 | 1.08 (missed) | 1.09 (missed) | 0.88 | 1.05 (missed) |
+| S11, greatest over 5 to 6 GHz (dB) | at most -7 | -7.62 | -7.56 | -7.56 | -7.62 | -7.44 |
+| NF, greatest over 5 to 6 GHz (dB) | at most 4.0 at typical, 5.0 at every corner | 4.78 (missed 4.0) | 5.55 (missed) | 3.84 | 3.99 | 5.37 (missed) |
+| Rollett K, least over 0.1 to 30 GHz | above 1 | 25.0 | 23.5 | 23.4 | 25.5 | 19.6 |
+| Magnitude of det S, greatest over 0.1 to 30 GHz | below 1 | 0.49 | 0.51 | 0.51 | 0.46 | 0.50 |
+| Least phase margin of the bias loops (deg) | at least 45 | 96.3 | 102.2 | 102.9 | 97.9 | 97.2 |
+| NF and S11 yield, 40 mismatch samples, slow | at least 38 of 40 | | 0 of 40 (missed) | | | |
+| Power (mW) | at most 20 | 14.7 | | | | |
+| Core gain, extracted core alone (dB) | at least 12 | 12.0 | 10.9 (missed) | 12.7 | 12.8 | 11.4 (missed) |
+| IIP3, stretch (dBm) | at least -12 | see below | | | | |
+| NF, stretch (dB) | at most 3.5 | 4.78 (missed) | | | | |
 
-Every missed row stands in `signoff/pending` with its reason. At slow (1.08 V, 85 C) the
-cascode gate bias reaches vdd and M4 runs in triode, which costs gain and noise. The design
-sweep of M2's gm/ID and R_L (`make sweep`, table in `doc/sweep_r12.md`) finds no point under
-4.46 dB at typical with S11 under -7 dB, because M2's own channel noise is two thirds of
-F - 1. The design review of the plan is kept in `doc/design_review.rst`, and design
-failures with their fixes in `doc/failures.md`.
+Every missed row stands in `signoff/pending` with its reason and its attempts. Against its
+schematic without wire loads, the drawn core costs about 1.2 dB of gain, 0.3 dB of NF and
+0.9 dB of S11, most of it in the metal of the transistor cells on s, y and rfout and in the
+plate of CC2 under M2's gate (doc/failures.md). At 1.08 V and 85 C every device stays
+saturated, but the gain and NF rows miss there. The bleed keeps R_L's current at 3.9 mA, and
+its own noise (a quarter of F - 1 at slow) sets part of the NF miss.
+
+The crossings of the specification's ranges that CI leaves out are run by `make crossings`
+(table in `doc/crossings.md`). The design review is kept in `doc/design_review.rst`, and
+design failures with their fixes in `doc/failures.md`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default
-`/opt/pdk`), GNU make, Python 3 with pytest, and `signoff`, the sign-off command that judges
-the benches against the locked specification. Only a run whose last line is SIGNOFF PASS is
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout with its Python module (in
+`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3
+with pytest, and `signoff`, the sign-off command that judges the benches and the drawn core
+against the locked specification. Only a run whose last line is SIGNOFF PASS is
 signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Running
@@ -109,8 +117,9 @@ The main job, the typical benches and their table:
 
     make typical
 
-The tests, as CI runs them (pytest on our own measurement code, then `signoff run` whole on
-`signoff/lna.toml`, then the open items):
+The tests, as CI runs them (the netlists and the core's GDS from source, pytest on our own
+measurement code, then `signoff run` whole on `signoff/lna.toml` and `signoff/lna_core.toml`,
+then the open items):
 
     bash .ci/run
 
@@ -137,14 +146,25 @@ and tran benches run once at each of them, outside CI, and the figures go into
 
     make crossings
 
+The core is drawn by `layout/lna_core.tcl`, one Magic script that places every device from a
+size table at its top. `make layout` writes the GDS under build/, `make layout-caps` extracts
+it and prints the wiring capacitance of rfin, y, s and rfout, and `make layout-png` renders
+`doc/lna_core_layout.png`. A resize of the core is an edit of both the schematic and that
+table, and `signoff run signoff/lna_core.toml` checks DRC, LVS and the core's gain row.
+Design sweeps run on the schematic through `tools/design.toml`, which adds the noise split by
+device (`make sweep`, `make sweep-m1`).
+
+![lna_core layout](doc/lna_core_layout.png)
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | schematics and hand-written SPICE of the IP |
-| benches/ | ngspice decks (tran, ac, noise, sparam, mc, iip3) with their shared fixture and bias check, and the loop-gain script |
-| signoff/ | sign-off configuration, the locked limits and the open items |
+| benches/ | ngspice decks (tran, ac, noise, sparam, mc, iip3, the core's own ac, the noise split) with their shared fixture and bias check, and the loop-gain script |
+| signoff/ | sign-off configurations of the LNA and of the drawn core, the locked limits and the open items |
 | model/ | the fit of the model's third-order term |
-| tools/ | the design sweep and the crossings run |
+| layout/ | the Magic script of lna_core and its GDS, capacitance and picture steps |
+| tools/ | the design sweeps, their configuration and the crossings run |
 | tests/ | tests of our own measurement code, their cases and the planted faults |
-| doc/ | design review, design failures, the sweep's table and the crossings table |
+| doc/ | design review, design failures, the sweeps' tables, the crossings table and the layout picture |

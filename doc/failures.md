@@ -152,3 +152,39 @@ The shares of F - 1 at 5.5 GHz in the last design are M2 0.52, R_B 0.25, R_d 0.2
 0.19, R_L 0.18, M3 0.11 and M4 0.08. Reaching 4.0 dB needs F - 1 of 1.51, so every share but M2's
 would have to halve, and R_B and R_d are held by vg1 at slow_cold and M1's headroom. The row
 nf_typical stays open with 4.43 dB.
+
+## Gain, NF and S11 lost to the drawn core's wiring
+
+The first drawing of the core with the PMOS bleed cost 1.2 dB of least gain at typical
+against its schematic without wire loads (13.35 against 12.17 dB), 0.3 dB of NF, and took S11
+from -8.19 to -7.30 dB, because the input capacitance at 6 GHz grew from 450 to 514 fF. Runs on
+copies of the extracted netlist, each with the capacitors of one net deleted (ac bench, typical),
+put 57 fF of that on g2: the 51 fF under CC2's bottom plate reaches X through the 5.4 pF coupler
+almost whole, wherever the plate is drawn, and 7.7 fF from s to g2 is multiplied by M2's gain.
+Deleting the capacitors on s, y, rfout and rfin gave back 0.27, 0.27, 0.17 and 0.12 dB of gain.
+
+Fix, in two parts. The layout moved M2's gate strap to its source side and spaced the finger
+bands, which took s from 140 to 121 fF in all and s to g2 from 7.7 to 4.9 fF, for 0.08 dB of
+gain. Most of what is left is metal inside the transistor cells. Then the sizes were retuned
+together against a schematic that carries lumped copies of the extracted capacitances (a
+scratch search over M1, I1, R_d, R_B, M2, I2, M3, I3, M4, R_L, the bleed and RS, about 180
+points at five corners), and the chosen point was drawn and checked on the extracted core:
+M1 40 um, R_d 290 ohm, R_B 186 ohm, M2 190 um at 8.5 mA, M3 33 um at 1.7 mA, M4 140 um and the
+bleed at 6.3 mA. On the extracted core this gives -7.44 dB of S11 at worst (from -7.14 dB) and
+flatness 0.06 to 0.11 dB lower at every corner, for 0.1 to 0.25 dB less gain. RS stayed at 82 um: at
+88 um the vb4 loop opened again at slow_cold with M4 at 130 um.
+
+The search found no point that holds S11 and meets gain or NF at slow. Raising I2 to 11 mA with
+M2 at 240 um gave 12.0 dB and 5.14 dB at slow in the lumped model, but S11 of -6.5 dB and M4 in
+triode at fast_hot. Raising I2 alone to 10.5 mA gained 0.3 dB and no NF, because the bleed's
+noise grows with its current. The rows gain, function, flatness, nf and mismatch_yield stay
+open with the figures in signoff/pending.
+
+## Bleed replica in triode
+
+With the follower MNF at 2 um, dbb sat one strong-inversion V_GS above vbb, so the replica MBR
+had only 0.175 V of V_SD against 0.29 V of V_DSAT at typical. Its loop gain stayed under unity
+(-0.4 dB at typical, -5.9 dB at fast), which the loop bench reports as a failure, and the
+bleed followed its replica poorly. MNF is now 20 um in weak inversion with RF at 50 um, which
+lowers dbb by about 0.2 V. MBR keeps 0.06 V above V_DSAT at typical and 0.016 V at fast, and
+the vbb loop has at least 107 degrees of phase margin at every corner.
