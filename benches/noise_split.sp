@@ -1,4 +1,4 @@
-LNA noise split by device, schematic only
+LNA operating point, coupler and noise split by device, schematic only
 .include ../cells/lna.spice
 .include fixture.spice
 .include bias_check.spice
@@ -10,6 +10,31 @@ xdut rfin rfout iref vdd 0 lna
 
 .control
 if $bias_ok eq 1
+
+  * RF devices and their copies in lna_bias (M1 1/16, M2 1/76, M3 1/11, MB 1/24)
+  let i_m1_ma = 1e3*@n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
+  let i_m2_ma = 1e3*@n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[ids]
+  let i_m3_ma = 1e3*@n.xdut.xcore.xcombiner.xm3.nsg13_lv_nmos[ids]
+  let i_m4_ma = 1e3*@n.xdut.xcore.xcombiner.xm4.nsg13_lv_nmos[ids]
+  let i_mb_ma = 1e3*@n.xdut.xcore.xcombiner.xmb.nsg13_lv_pmos[ids]
+  print i_m1_ma i_m2_ma i_m3_ma i_m4_ma i_mb_ma
+  let copy_m1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]/@n.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
+  let copy_m2 = @n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[ids]/@n.xdut.xbias.xmr2.nsg13_lv_nmos[ids]
+  let copy_m3 = @n.xdut.xcore.xcombiner.xm3.nsg13_lv_nmos[ids]/@n.xdut.xbias.xmr3.nsg13_lv_nmos[ids]
+  let copy_mb = @n.xdut.xcore.xcombiner.xmb.nsg13_lv_pmos[ids]/@n.xdut.xbias.xmbr.nsg13_lv_pmos[ids]
+  print copy_m1 copy_m2 copy_m3 copy_mb
+
+  * M2 as the input sees it: PSP splits gate charge into intrinsic and overlap parts
+  let m2_gm_ms = 1e3*@n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[gm]
+  let m2_gm_id = @n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[gm]/@n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[ids]
+  let m2_cgg_ff = 1e15*(@n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[cgg] + @n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[cgsol] + @n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[cgdol])
+  let m2_cgd_ff = 1e15*(@n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[cgd] + @n.xdut.xcore.xcancel.xm2.nsg13_lv_nmos[cgdol])
+  print m2_gm_ms m2_gm_id m2_cgg_ff m2_cgd_ff
+
+  * coupler ratio at M2's gate
+  ac lin 3 5.4e9 5.6e9
+  let coupler_5g5 = mag(v(xdut.xcore.xcancel.g2)[1]/v(rfin)[1])
+  print coupler_5g5
 
   * one summary a point gives the per-device spectra
   noise v(rfout) vsource lin 21 5e9 6e9 1

@@ -328,7 +328,7 @@ C {lab_pin.sym} 4140 -220 0 0 {name=l43 sig_type=std_logic lab=sense}
 T {MBR: copies the bleed MB at 1/24, two 5u fingers,
 with RBR at 24 x RBD (0.5u wide, same length).
 MNB sinks 250 uA, so I_bleed = 6.0 mA
-(6.3 mA in the core, whose V_SD is larger)} 4870 -490 0 0 0.25 0.25 {}
+(6.4 mA in the core, whose V_SD is larger)} 4870 -490 0 0 0.25 0.25 {}
 T {MNF: follower from dbb to vbb, wide and in weak
 inversion so that its small V_GS keeps MBR saturated.
 MBR is not a diode, because vbb sits only 0.05 to 0.35 V

@@ -11,7 +11,7 @@ impedance so Cgd2 is not multiplied at x} 1000 -70 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
 T {bypass 3 pF,
 10 ohm at 5.5 GHz} 140 20 0 0 0.3 0.3 {}
-T {MB bleeds 6.3 mA of I2 + I3 into s as a current source.
+T {MB bleeds 6.4 mA of I2 + I3 into s as a current source.
 A bleed resistor shunted a quarter of the signal
 current at s and lost current at 1.08 V} 1380 60 0 0 0.3 0.3 {}
 T {RBD 36 ohm degeneration, keeps the

@@ -6,7 +6,10 @@ ordinary operation, one on limits and mode changes, and one recomputing the budg
 worked by hand calculation from the kit's model cards and simulated nothing. The table keeps
 each fault they could show, the fix carried into the design, and the bench or test that now
 covers it. Benches are the decks in ``benches/`` run by ``signoff run signoff/lna.toml`` at
-every corner; tests are in ``tests/`` and run by ``make test``.
+every corner; tests are in ``tests/`` and run by ``make test``. The split bench runs on the
+schematic only, through ``signoff sim tools/design.toml split --schematic``, because the
+extracted core keeps no device names. The fix column gives the first cut's figures; the
+second cut's are in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -24,15 +27,15 @@ every corner; tests are in ``tests/`` and run by ``make test``.
        6 GHz.
      - M2 runs near gm/ID 7.5 (63 mS at 8.4 mA). The input capacitance is still about
        0.5 pF against the 0.45 pF budget, so S11 is about -7.7 dB at typical.
-     - ac bench: ``m2_gm_ms``, ``m2_gm_id``, ``m2_cgg_ff``, ``m2_cgd_ff``, ``cin_6g_ff`` and
-       the row s11.
+     - split bench (schematic): ``m2_gm_ms``, ``m2_gm_id``, ``m2_cgg_ff``, ``m2_cgd_ff``; ac
+       bench: ``cin_6g_ff`` and the row s11.
    * - R2
      - blocker
      - A 2 pF coupler against 1.5 pF at M2's gate passes only 0.57 of v(X), losing 2.6 dB of
        gain and weakening the cancellation.
      - C_c2 is 5.4 pF against about 0.3 pF at M2's gate. The coupler ratio enters the
        cancelling condition.
-     - ac bench: ``coupler_5g5`` (0.94 at typical).
+     - split bench (schematic): ``coupler_5g5`` (0.93 at typical).
    * - R3
      - major
      - The gain budget left out the poles at Y and rfout and the current split at S, and gave
@@ -47,21 +50,23 @@ every corner; tests are in ``tests/`` and run by ``make test``.
        25 % above its copy.
      - The replicas MR2 and MR3 sit under copies of M4 at M4's current density, with their
        gates tied to the top of the stack, so their drains sit at V(S).
-     - ac bench: ``copy_m1``, ``copy_m2`` and ``copy_m3`` (24.3, 72.0 and 12.0 at typical,
-       against 24, 72 and 12), ``i_m2_ma``, ``i_m3_ma``, ``bias_s``, ``bias_rfout``.
+     - split bench (schematic): ``copy_m1``, ``copy_m2`` and ``copy_m3`` (16.0, 75.7 and 10.9
+       at typical, against 16, 76 and 11), ``i_m2_ma``, ``i_m3_ma``; ac bench: ``bias_s``,
+       ``bias_rfout``.
    * - R5
      - minor
      - With ro1 the common-gate input is about 81 ohm, and 58 ohm with R_B.
      - gm1 + gmb1 is set from the match with ro1 and R_B included.
-     - ac bench: ``rin_1g_ohm`` (53 ohm at typical).
+     - ac bench: ``rin_1g_ohm`` (60 ohm at typical on the extracted core, 53 ohm in the
+       first cut).
    * - R6
      - blocker
      - With M4's gate at vdd, V_DS4 = V_GS4 - I_L R_L vanishes at slow.
      - vb4 comes from a loop around a copy of M4 and is bypassed, and every resistor is rppd.
        At slow the loop still reaches vdd and M4 is 0.06 V into triode, so the rows gain,
        function and nf stay open at slow.
-     - ac bench at every corner: ``margin_m1`` to ``margin_m4``. The crossing run (ff at
-       1.08 V and 85 C with wcs passives) is not built yet and is listed as open.
+     - ac bench at every corner: ``margin_m1`` to ``margin_m4``, the corner fast_hot, and
+       ``make crossings`` (``doc/crossings.md``).
    * - R7
      - blocker
      - An ideal DC block starts uncharged at power-up and a failed op leaves ac and noise on
@@ -76,8 +81,8 @@ every corner; tests are in ``tests/`` and run by ``make test``.
      - At slow the pole at Y falls to 5 to 6 GHz, the M3 path lags by about 45 degrees and
        much of M1's noise survives.
      - The Y budget and the complex cancelling ratio are watched at 6 GHz.
-     - noise bench at every corner: ``nf_5g_db``, ``nf_5g5_db``, ``nf_6g_db`` and
-       ``share_m1``.
+     - noise bench at every corner: ``nf_5g_db``, ``nf_5g5_db``, ``nf_6g_db``; split bench
+       (schematic): ``share_m1``.
    * - R9
      - blocker
      - vg1 = V(rfin) + V_GS1 reaches 1.03 V at slow_cold, and the PMOS feeding the M1 replica
@@ -86,8 +91,8 @@ every corner; tests are in ``tests/`` and run by ``make test``.
        (0.90 V at slow_cold). The feeder MP1 keeps only 0.08 V of V_SD above V_DSAT at slow
        and slow_cold, because the kit's PMOS V_DSAT stays near 0.09 V even in weak
        inversion. It is saturated, but R_B = 200 ohm would give it 0.11 V at 0.05 dB of NF.
-     - every bench: ``bias_vg1`` with its window; ac bench: ``i_m1_ma``, ``margin_m1`` and
-       ``margin_mp1``.
+     - every bench: ``bias_vg1`` with its window; ac bench: ``margin_m1`` and ``margin_mp1``;
+       split bench (schematic): ``i_m1_ma``.
    * - R10
      - major
      - rsil's tempco moves R_L by -21 % to +18 % and costs gain at fast and headroom at slow.
@@ -107,8 +112,8 @@ every corner; tests are in ``tests/`` and run by ``make test``.
      - A sweep of M2's gm/ID and R_L at typical. The best point with S11 under -7 dB is
        4.46 dB, and the design sits at 4.55 dB with 0.7 dB of S11 margin. The row
        nf_typical stays open.
-     - ``make sweep`` (table in ``doc/sweep_r12.md``) and the noise bench's ``share_*``
-       figures at typical.
+     - ``make sweep`` (table in ``doc/sweep_r12.md``, first cut) and the split bench's
+       ``share_*`` figures at typical.
 
 Review of the first cut
 -----------------------
@@ -227,10 +232,11 @@ keeps no device names.
    * - P5
      - minor
      - The replica and MB sit at different V_SD, so the bleed errs from its ratio.
-     - The bleed carries 6.3 mA against the 6.0 mA of its drawn ratio at typical, which keeps
-       I_L near 3.9 mA. The mismatch run at slow keeps every sample's operating point in its
+     - The bleed carries 6.4 mA, 25.6 times its replica against the drawn ratio of 24, at
+       typical, which keeps I_L near 3.9 mA. The mismatch run at slow keeps every sample's operating point in its
        window, but its NF misses (see signoff/pending).
-     - ac bench ``bias_rfout`` and the mismatch row.
+     - ``copy_mb`` in the split bench of ``tools/design.toml`` (schematic), the ac bench's
+       ``bias_rfout`` and the mismatch row.
    * - P6
      - minor
      - The bias block grows past its 0.5 mA budget.

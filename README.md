@@ -33,7 +33,7 @@ all five corners, and the core is drawn in Magic. The rows still open are listed
 M2 senses X and M3 senses Y. The noise of M1 cancels when gm3 R_d matches
 k2 gm2 (R_s || R_B), where k2 is the coupler ratio at M2's gate, and the sizes were then
 tuned by simulation with the phase of both paths at 6 GHz in view. The cascode M4 keeps
-M2's C_gd from being multiplied at the input. The PMOS MB feeds about 6.3 mA of M2's and M3's
+M2's C_gd from being multiplied at the input. The PMOS MB feeds about 6.4 mA of M2's and M3's
 current into S, so that R_L carries only about 3.9 mA and M4 keeps its V_DS at 1.08 V. MB is a
 current source with a 38 ohm rppd in its source, so it takes little of the signal current at S,
 which the resistor bleed of the first cut did (a quarter of it).
@@ -78,8 +78,8 @@ exists yet.
 
 | Row | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|
-| Transient gain at 5.5 GHz from power-up (dB) | at least 12 | 12.47 | 11.43 (missed) | 13.19 | 13.18 | 11.9 (missed) |
-| Gain, least over 5 to 6 GHz (dB) | at least 12 | 12.0 | 10.9 (missed) | 12.7 | 12.8 | 11.4 (missed) |
+| Transient gain at 5.5 GHz from power-up (dB) | at least 12 | 12.47 | 11.43 (missed) | 13.19 | 13.18 | 11.88 (missed) |
+| Gain, least over 5 to 6 GHz (dB) | at least 12 | 12.00 | 10.91 (missed) | 12.65 | 12.75 | 11.38 (missed) |
 | Flatness over 5 to 6 GHz (dB) | at most 1 | 0.98 | 1.08 (missed) | 1.09 (missed) | 0.88 | 1.05 (missed) |
 | S11, greatest over 5 to 6 GHz (dB) | at most -7 | -7.62 | -7.56 | -7.56 | -7.62 | -7.44 |
 | NF, greatest over 5 to 6 GHz (dB) | at most 4.0 at typical, 5.0 at every corner | 4.78 (missed 4.0) | 5.55 (missed) | 3.84 | 3.99 | 5.37 (missed) |
@@ -87,9 +87,9 @@ exists yet.
 | Magnitude of det S, greatest over 0.1 to 30 GHz | below 1 | 0.49 | 0.51 | 0.51 | 0.46 | 0.50 |
 | Least phase margin of the bias loops (deg) | at least 45 | 96.3 | 102.2 | 102.9 | 97.9 | 97.2 |
 | NF and S11 yield, 40 mismatch samples, slow | at least 38 of 40 | | 0 of 40 (missed) | | | |
-| Power (mW) | at most 20 | 14.7 | | | | |
-| Core gain, extracted core alone (dB) | at least 12 | 12.0 | 10.9 (missed) | 12.7 | 12.8 | 11.4 (missed) |
-| IIP3, stretch (dBm) | at least -12 | see below | | | | |
+| Power (mW) | at most 20 | 14.72 | | | | |
+| Core gain, extracted core alone (dB) | at least 12 | 12.00 | 10.91 (missed) | 12.65 | 12.75 | 11.38 (missed) |
+| IIP3, stretch (dBm) | at least -12 | -1.18 | | | | |
 | NF, stretch (dB) | at most 3.5 | 4.78 (missed) | | | | |
 
 Every missed row stands in `signoff/pending` with its reason and its attempts. Against its
