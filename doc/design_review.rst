@@ -112,8 +112,10 @@ second cut's are in the next table.
      - A sweep of M2's gm/ID and R_L at typical. The best point with S11 under -7 dB is
        4.46 dB, and the design sits at 4.55 dB with 0.7 dB of S11 margin. The row
        nf_typical stays open.
-     - ``make sweep`` (table in ``doc/sweep_r12.md``, first cut) and the split bench's
-       ``share_*`` figures at typical.
+     - ``make sweep`` (table in ``doc/sweep_r12.md``, now on the second cut's schematic without
+       wire loads, where M2 wider than its 190 um costs the S11 margin that the drawn core
+       needs, and a longer R_L costs flatness and M4's margin at fast_hot) and the split
+       bench's ``share_*`` figures at typical.
 
 Review of the first cut
 -----------------------

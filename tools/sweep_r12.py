@@ -20,7 +20,7 @@ BUILT = ROOT / "build" / "xschem"
 OUT = ROOT / "build" / "sweep"
 
 WIDTH_FACTORS = (0.75, 1.0, 1.15, 1.33, 1.67)
-LOAD_LENGTHS_UM = (11.0, 13.0, 15.0)
+LOAD_LENGTHS_UM = (3.0, 3.5, 4.0)
 
 # instance, file, and the finger width that keeps ng whole
 M2 = ("XM2", "lna_cancel.spice", 2.5)

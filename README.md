@@ -100,7 +100,10 @@ saturated, but the gain and NF rows miss there. The bleed keeps R_L's current at
 its own noise (a quarter of F - 1 at slow) sets part of the NF miss.
 
 The crossings of the specification's ranges that CI leaves out are run by `make crossings`
-(table in `doc/crossings.md`). The design review is kept in `doc/design_review.rst`, and
+(table in `doc/crossings.md`, extracted core). Only ss at 1.32 V and -40 C meets every row
+there. The hot crossings at 1.08 V miss gain and NF as the slow corner does, and ss with bcs
+passives at 1.08 V and 85 C is the worst case (9.6 dB of gain, 6.2 dB of NF). Each missed
+crossing is listed in `signoff/pending`. The design review is kept in `doc/design_review.rst`, and
 design failures with their fixes in `doc/failures.md`.
 
 ## Tools
