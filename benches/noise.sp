@@ -25,8 +25,8 @@ if $bias_ok eq 1
   let nf_6g_db = nf[20]
   print nf_max_db nf_5g_db nf_5g5_db nf_6g_db
 
-  * The bias block's share at 5.5 GHz. The extracted core has no device names, so its own
-  * devices are not split here.
+  * The mixer's share at 5.5 GHz and what the core and bias leave. The extracted core keeps no
+  * device names, so the split by device is in the schematic-only split bench.
   let scale = excess[10]/onoise_spectrum[10]^2
   let share_mixer = scale*onoise_rmixer[10]^2
   let share_core_and_bias = excess[10] - share_mixer

@@ -325,41 +325,33 @@ stack 2 4 [expr {$xg2 - 0.5}] [expr {$gfeed - 0.185}] [expr {$xg2 + 0.5}] [expr 
 pad RG2 $rg2left [expr {$gfeed - $l(RG2) - 0.48}]
 pin vb2 metal2 [expr {$rg2left + 0.25}] [expr {$gfeed - $l(RG2) - 0.78}]
 
+# gate strap of a device up to the plate above it, and its feed resistor out to a pin
+proc gatefeed {device resistor port x feed} {
+    global finger l yc
+    gate $device $x 0
+    rect metal4 [expr {$x - 0.5}] [expr {$finger($device) / 2 + 0.4}] [expr {$x + 0.5}] [expr {$yc - 2.2}]
+    set left [expr {$x + 2.3}]
+    res $resistor $left [expr {$feed - $l($resistor) - 0.48}]
+    rect metal2 [expr {$x - 0.5}] [expr {$feed - 0.185}] [expr {$left + 0.5}] [expr {$feed + 0.185}]
+    stack 2 4 [expr {$x - 0.5}] [expr {$feed - 0.185}] [expr {$x + 0.5}] [expr {$feed + 0.185}]
+    pad $resistor $left [expr {$feed - $l($resistor) - 0.48}]
+    pin $port metal2 [expr {$left + 0.25}] [expr {$feed - $l($resistor) - 0.78}]
+}
+
 # g3: CC3 bottom plate down to the M3 gate strap
 bottomplate $x3 $yc
-gate M3 $x3 0
-rect metal4 [expr {$x3 - 0.5}] [expr {$finger(M3) / 2 + 0.4}] [expr {$x3 + 0.5}] [expr {$yc - 2.2}]
-set rg3left [expr {$x3 + 2.3}]
-res RG3 $rg3left [expr {$gfeed - $l(RG3) - 0.48}]
-rect metal2 [expr {$x3 - 0.5}] [expr {$gfeed - 0.185}] [expr {$rg3left + 0.5}] [expr {$gfeed + 0.185}]
-stack 2 4 [expr {$x3 - 0.5}] [expr {$gfeed - 0.185}] [expr {$x3 + 0.5}] [expr {$gfeed + 0.185}]
-pad RG3 $rg3left [expr {$gfeed - $l(RG3) - 0.48}]
-pin vb3 metal2 [expr {$rg3left + 0.25}] [expr {$gfeed - $l(RG3) - 0.78}]
+gatefeed M3 RG3 vb3 $x3 $gfeed
 
 # gb: CGB top plate down to the MB gate strap. RGB is fed from higher up than
 # the others, because MB's longer fingers bring its gate strap up to RGB's pad.
 set gbfeed [expr {$gfeed + 0.8}]
 topplate $xb $yc
-gate MB $xb 0
-rect metal4 [expr {$xb - 0.5}] [expr {$finger(MB) / 2 + 0.4}] [expr {$xb + 0.5}] [expr {$yc - 2.2}]
-set rgbleft [expr {$xb + 2.3}]
-res RGB $rgbleft [expr {$gbfeed - $l(RGB) - 0.48}]
-rect metal2 [expr {$xb - 0.5}] [expr {$gbfeed - 0.185}] [expr {$rgbleft + 0.5}] [expr {$gbfeed + 0.185}]
-stack 2 4 [expr {$xb - 0.5}] [expr {$gbfeed - 0.185}] [expr {$xb + 0.5}] [expr {$gbfeed + 0.185}]
-pad RGB $rgbleft [expr {$gbfeed - $l(RGB) - 0.48}]
-pin vbb metal2 [expr {$rgbleft + 0.25}] [expr {$gbfeed - $l(RGB) - 0.78}]
+gatefeed MB RGB vbb $xb $gbfeed
 
 # g4: CG4 top plate down to the M4 gate strap, tapped under CG4
 set xg4 [expr {$cg4left + 3.0}]
 topplate $xg4 $yc
-gate M4 $xg4 0
-rect metal4 [expr {$xg4 - 0.5}] [expr {$finger(M4) / 2 + 0.4}] [expr {$xg4 + 0.5}] [expr {$yc - 2.2}]
-set rg4left [expr {$xg4 + 2.3}]
-res RG4 $rg4left [expr {$gfeed - $l(RG4) - 0.48}]
-rect metal2 [expr {$xg4 - 0.5}] [expr {$gfeed - 0.185}] [expr {$rg4left + 0.5}] [expr {$gfeed + 0.185}]
-stack 2 4 [expr {$xg4 - 0.5}] [expr {$gfeed - 0.185}] [expr {$xg4 + 0.5}] [expr {$gfeed + 0.185}]
-pad RG4 $rg4left [expr {$gfeed - $l(RG4) - 0.48}]
-pin vb4 metal2 [expr {$rg4left + 0.25}] [expr {$gfeed - $l(RG4) - 0.78}]
+gatefeed M4 RG4 vb4 $xg4 $gfeed
 
 # output
 select top cell
