@@ -45,7 +45,7 @@ crossings: netlists
 
 # what CI runs: unit tests of our own measurement code, then the whole sign-off of each
 # configuration
-test: netlists layout
+test: netlists layout kit-rules
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/lna.toml signoff/lna_core.toml; do \
 		signoff run $$config || status=$$?; done; \
@@ -75,3 +75,34 @@ layout-caps:
 
 clean:
 	rm -rf build
+
+# doc/datasheet.md and the README's results table: the spec check of both configurations, the
+# pad and curve benches at every corner, then the generator. signoff run exits 1 on a missed
+# row, so only a run that left no report stops here; the generator judges the rest.
+DATASHEET_CORNERS := typical slow slow_cold fast fast_hot
+DATASHEET_JOBS ?= 3
+.PHONY: datasheet
+datasheet: netlists layout model-records
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet.py --record-tree
+	@for config in lna lna_core; do \
+		signoff run signoff/$$config.toml --only spec -j $(DATASHEET_JOBS) --out build/datasheet/$$config || \
+			test -f build/datasheet/$$config/report.json || exit 1; \
+	done
+	@for corner in $(DATASHEET_CORNERS); do \
+		signoff sim tools/datasheet.toml pad --corner $$corner --at cpad_ff=0,50,100 -j $(DATASHEET_JOBS) \
+			--out build/datasheet/pad/$$corner || exit 1; \
+		signoff sim tools/datasheet.toml curves --corner $$corner -j 1 --out build/datasheet/curves/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/datasheet.py
+
+# our own measurement of the kit's rules LU.b and wide-metal spacing on the drawn core
+.PHONY: kit-rules
+kit-rules: build/layout/lna_core.gds
+	$(PYTHON_EXE) layout/kit_rules.py $<
+
+# the model's compression curve and two-tone IIP3 beside the extracted core at typical, with the
+# iip3 bench (about 25 minutes), recorded in doc/model_records.md and build/model/records/compression.csv
+.PHONY: model-records
+model-records: netlists
+	$(PYTHON) model/records.py

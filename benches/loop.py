@@ -2,13 +2,15 @@
 """Loop gain of the IP's own feedback loops, each broken at one gate, at one signoff corner."""
 
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+if str(HERE) not in sys.path:
+    sys.path.insert(0, str(HERE))
+
+from ngspice_tools import Failed, inline, run, signoff_files  # noqa: E402
 
 # loop name, instance path of the device whose gate is broken
 LOOPS = [
@@ -35,33 +37,6 @@ SWEEP = "dec 20 10 1e11"
 
 # Far below unity the phase of T is solver noise, so no gain margin is taken there
 FLOOR_DB = -120
-
-# ngspice carries on after most of these, and some are only warnings
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|no such (vector|command)|"
-                   r"is not a valid .* line, ignored|unable to open|undefined parameter|too (few|many) parameters|"
-                   r"unknown (model|subckt)|could not find|cannot open|not available|bias out of window", re.I | re.M)
-
-
-class Failed(Exception):
-    pass
-
-
-def inline(text, folder, seen=()):
-    """The deck with the project's own .include files read in."""
-    lines = []
-    for line in text.split("\n"):
-        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
-        if not match:
-            lines.append(line)
-            continue
-        path = (folder / match[1]).resolve()
-        if path in seen:
-            raise Failed(f"{path} includes itself")
-        if not path.is_file():
-            raise Failed(f"no file {path} to include")
-        lines.append(inline(path.read_text(), path.parent, (*seen, path)))
-    return "\n".join(lines)
-
 
 def instance(line):
     """Name, nodes and model of an X or M line."""
@@ -169,16 +144,7 @@ end
 .end
 """)
 
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise Failed(f"loop {name}: ngspice took over 10 minutes") from None
-    log = run.stdout + run.stderr
-    (folder / f"loop_{name}.log").write_text(log)
-    if run.returncode or ERROR.search(log):
-        first = ERROR.search(log)
-        said = first[0].strip() if first else f"exit code {run.returncode}"
-        raise Failed(f"loop {name}: the run of {folder / deck.name} failed ({said})")
+    run(deck, f"loop {name}")
     if not data.is_file():
         raise Failed(f"loop {name}: ngspice wrote no loop gain, see {folder / deck.name}")
 
@@ -238,11 +204,10 @@ def margins(name, points):
 
 
 def main():
-    netlist_path = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    header = pathlib.Path(os.environ.get("SIGNOFF_HEADER", ""))
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not netlist_path.is_file() or not header.is_file():
-        print("loop bench failed: needs $SIGNOFF_NETLIST and $SIGNOFF_HEADER, as signoff sets them", file=sys.stderr)
+    try:
+        netlist_path, header, folder = signoff_files()
+    except Failed as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
     netlist = netlist_path.read_text(errors="replace")
 
@@ -250,7 +215,7 @@ def main():
     results, failures = {}, []
     for name, path in LOOPS:
         try:
-            results[name] = margins(name, loop_gain(name, path, netlist, header.resolve(), folder))
+            results[name] = margins(name, loop_gain(name, path, netlist, header, folder))
         except Failed as failure:
             failures.append(str(failure))
 

@@ -1,0 +1,5 @@
+* cubic amplifier whose gain rises with level, so it has no compression point
+rsource emf rfin 50 noisy=0
+rshunt rfin 0 50
+brfout rfout 0 v=-3*v(rfin)-62*v(rfin)*v(rfin)*v(rfin)
+rload rfout 0 1k
