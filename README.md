@@ -175,7 +175,7 @@ device (`make sweep`, `make sweep-m1`).
 | cells/ | schematics and hand-written SPICE of the IP |
 | benches/ | ngspice decks (tran, ac, noise, sparam, mc, iip3, the core's own ac, the noise split) with their shared fixture and bias check, and the loop-gain script |
 | signoff/ | sign-off configurations of the LNA and of the drawn core, the locked limits and the open items |
-| model/ | the fit of the model's third-order term |
+| model/ | the real-number model, its Icarus testbenches, the fit of a3 and the long records |
 | layout/ | the Magic script of lna_core and its GDS, capacitance and picture steps |
 | tools/ | the design sweeps, their configuration and the crossings run |
 | tests/ | tests of our own measurement code, their cases and the planted faults |
