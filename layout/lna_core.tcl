@@ -97,21 +97,72 @@ proc mos {name x y {strap 1}} {
 # Each column gets metal2 only under its own band, so that neighbouring columns
 # (drain and source) do not face each other in metal2 over the whole finger.
 # The bands keep 0.55 um clear of the finger centre, well over the metal3 space,
-# to cut the coupling between the two bands of each device.
+# to cut the coupling between the two bands of each device, and end below the
+# gate strap of the shortest fingers.
+#
+# The diffusion contacts of a column can be cut back to a span {from to}, in um
+# from the finger centre towards the column's own band, given for the upper and
+# the lower band (the whole finger by default). The metal1 of neighbouring
+# columns then no longer runs side by side down the finger, which would otherwise
+# be most of the wiring capacitance of s. The cut is made inside the device cell.
+# A cut column brings part of its current along the salicided diffusion, so we
+# cut hard only where a few tenths of an ohm do not matter: drains, and both
+# sides of M4 and MB. The sources of M2 and M3 lose only the contacts beside the
+# drain band, and M1's sources keep all of theirs.
 set inner 0.55
-proc bands {name x y ends} {
-    global n pitch finger inner
+set outer 1.115
+foreach name {M1 M2 M3 M4 MB} {
+    set outer [expr {min($outer, double($w($name)) / $n($name) / 2 - 0.135)}]
+}
+proc bands {name x y ends {upper {-9 9}} {lower {-9 9}}} {
+    global n pitch finger inner outer kind
     set f $finger($name)
+    set end [expr {$f / 2 - 0.15}]
+    set diffusion [expr {$kind($name) eq "pmos" ? "pdiff" : "ndiff"}]
+    select cell $name
+    edit
     for {set column 0} {$column <= $n($name)} {incr column} {
         set cx [expr {$x + ($column - $n($name) / 2.0) * $pitch}]
         set side [expr {($column % 2 == 0) == ($ends eq "upper") ? 1 : -1}]
-        rect metal2 [expr {$cx - 0.1}] [expr {$y + $side * 0.12}] [expr {$cx + 0.1}] [expr {$y + $side * ($f / 2 - 0.135)}]
-        rect via1 [expr {$cx - 0.1}] [expr {$y + $side * 0.165}] [expr {$cx + 0.1}] [expr {$y + $side * ($f / 2 - 0.18)}]
-        rect via2 [expr {$cx - 0.1}] [expr {$y + $side * ($inner + 0.045)}] [expr {$cx + 0.1}] [expr {$y + $side * 1.07}]
+        lassign [expr {$side > 0 ? $upper : $lower}] from to
+        if {$from > -$end} {
+            box [grid [expr {$cx - 0.1}]]um [grid [expr {$y - $side * $f / 2}]]um \
+                [grid [expr {$cx + 0.1}]]um [grid [expr {$y + $side * $from}]]um
+            erase ${diffusion}c
+            paint $diffusion
+            box [grid [expr {$cx - 0.15}]]um [grid [expr {$y - $side * $f / 2}]]um \
+                [grid [expr {$cx + 0.15}]]um [grid [expr {$y + $side * ($from - 0.05)}]]um
+            erase metal1
+            rect metal1 [expr {$cx - 0.13}] [expr {$y + $side * ($from - 0.05)}] [expr {$cx + 0.13}] [expr {$y + $side * $from}]
+        }
+        if {$to < $end} {
+            box [grid [expr {$cx - 0.1}]]um [grid [expr {$y + $side * $to}]]um \
+                [grid [expr {$cx + 0.1}]]um [grid [expr {$y + $side * $f / 2}]]um
+            erase ${diffusion}c
+            paint $diffusion
+            box [grid [expr {$cx - 0.15}]]um [grid [expr {$y + $side * ($to + 0.05)}]]um \
+                [grid [expr {$cx + 0.15}]]um [grid [expr {$y + $side * $f / 2}]]um
+            erase metal1
+            rect metal1 [expr {$cx - 0.13}] [expr {$y + $side * $to}] [expr {$cx + 0.13}] [expr {$y + $side * ($to + 0.05)}]
+        }
+    }
+    select top cell
+    edit
+
+    for {set column 0} {$column <= $n($name)} {incr column} {
+        set cx [expr {$x + ($column - $n($name) / 2.0) * $pitch}]
+        set side [expr {($column % 2 == 0) == ($ends eq "upper") ? 1 : -1}]
+        lassign [expr {$side > 0 ? $upper : $lower}] from to
+        set from [expr {max(0.165, $from)}]
+        set to [expr {min($end, $to)}]
+        rect metal2 [expr {$cx - 0.1}] [expr {$y + $side * min($from - 0.045, $outer - 0.75)}] [expr {$cx + 0.1}] [expr {$y + $side * $outer}]
+        rect via1 [expr {$cx - 0.1}] [expr {$y + $side * $from}] [expr {$cx + 0.1}] [expr {$y + $side * min($to, $outer - 0.045)}]
+        rect via2 [expr {$cx - 0.1}] [expr {$y + $side * ($inner + 0.045)}] [expr {$cx + 0.1}] [expr {$y + $side * ($outer - 0.045)}]
     }
 }
-proc upper {x1 x2 y} { global inner; rect metal3 $x1 [expr {$y + $inner}] $x2 [expr {$y + 1.115}] }
-proc lower {x1 x2 y} { global inner; rect metal3 $x1 [expr {$y - 1.115}] $x2 [expr {$y - $inner}] }
+set middle [expr {($inner + $outer) / 2}]
+proc upper {x1 x2 y} { global inner outer; rect metal3 $x1 [expr {$y + $inner}] $x2 [expr {$y + $outer}] }
+proc lower {x1 x2 y} { global inner outer; rect metal3 $x1 [expr {$y - $outer}] $x2 [expr {$y - $inner}] }
 
 # gate contact from the strap of a MOS up to metal4
 proc gate {name x y} {
@@ -159,11 +210,21 @@ proc bottomplate {x y} {
     drop $x $y
 }
 
+# height of a gate feed, raised where long fingers would bring the gate strap
+# up to the feed resistor's pad
+proc feedline {device resistor feed} {
+    global finger l
+    return [expr {max($feed, $finger($device) / 2 + $l($resistor) + 2.3)}]
+}
+
 # placement
 set y1 8.0
 set yc [expr {$y1 + 13.0}]
 set h1 [expr {$n(M1) / 2.0 * $pitch + 0.15}]
-set cc3right [expr {1.0 + $w(CC3) + 1.2}]
+# CC3 keeps 3.5 um from its neighbours, because the plate edges couple y and g3
+# to rfin, g2, gb and vdd
+set cc3left 2.5
+set cc3right [expr {$cc3left + $w(CC3) + 1.2}]
 
 # M3 sits under the right edge of CC3, so that g3 drops straight down, and the
 # rest of its row is lined up from there. MB sits in its own n-well between M3
@@ -190,22 +251,22 @@ mos M2 $x2 0 -1
 mos M3 $x3 0
 mos MB $xb 0
 mos M4 $x4 0
-bands M1 0 $y1 lower
-bands M2 $x2 0 lower
-bands M3 $x3 0 lower
-bands MB $xb 0 upper
-bands M4 $x4 0 upper
+bands M1 0 $y1 lower {0.4 1.05}
+bands M2 $x2 0 lower {0.4 1.05} {-0.35 9}
+bands M3 $x3 0 lower {0.4 1.05} {-0.35 9}
+bands MB $xb 0 upper {0.45 1.6} {0.45 9}
+bands M4 $x4 0 upper {0.4 1.05} {0.45 9}
 
 # caps, bottom plates at yc
 set cc2left [expr {-1.0 - $w(CC2) - 1.2}]
 set cg1left [expr {$cc2left - 2.0 - $w(CG1) - 1.2}]
-set cgbleft [expr {$cc3right + 2.0}]
+set cgbleft [expr {$cc3right + 3.5}]
 set cg4left [expr {$cgbleft + $w(CGB) + 1.2 + 2.0}]
 set cg4right [expr {$cg4left + $w(CG4) + 1.2}]
 set strap [expr {max($rlright + 1.5, $cg4right + 1.0)}]
 cap CG1 $cg1left $yc
 cap CC2 $cc2left $yc
-cap CC3 1.0 $yc
+cap CC3 $cc3left $yc
 cap CGB $cgbleft $yc
 cap CG4 $cg4left $yc
 
@@ -213,10 +274,10 @@ cap CG4 $cg4left $yc
 lower $rbleft $h1 $y1
 set rbtop [res RB $rbleft [expr {$y1 - 0.61}]]
 head RB $rbleft [expr {$y1 - 0.61}]
-rect metal5 [expr {-$h1 - 1.4}] [expr {$y1 - 1.115}] [expr {-$h1 - 0.1}] [expr {$yc - 1.0}]
-stack 3 5 [expr {-$h1 - 1.4}] [expr {$y1 - 1.115}] [expr {-$h1 - 0.1}] [expr {$y1 - $inner}]
+rect metal5 [expr {-$h1 - 1.4}] [expr {$y1 - $outer}] [expr {-$h1 - 0.1}] [expr {$yc - 1.0}]
+stack 3 5 [expr {-$h1 - 1.4}] [expr {$y1 - $outer}] [expr {-$h1 - 0.1}] [expr {$y1 - $inner}]
 topplate [expr {-$h1 - 0.75}] $yc 0
-pin rfin metal3 [expr {$rbleft + 1.0}] [expr {$y1 - 0.9}]
+pin rfin metal3 [expr {$rbleft + 1.0}] [expr {$y1 - $middle}]
 
 # Y: M1 drains, RD, top plate of CC3
 set rdleft [expr {$h1 + 1.5}]
@@ -224,13 +285,13 @@ upper [expr {-$h1}] [expr {$rdleft + $w(RD)}] $y1
 set rdtop [res RD $rdleft [expr {$y1 + 0.61}]]
 head RD $rdleft [expr {$y1 + 0.61}]
 rect metal5 [expr {$h1 + 0.1}] [expr {$y1 + $inner}] [expr {$h1 + 1.4}] [expr {$yc - 1.0}]
-stack 3 5 [expr {$h1 + 0.1}] [expr {$y1 + $inner}] [expr {$h1 + 1.4}] [expr {$y1 + 1.115}]
+stack 3 5 [expr {$h1 + 0.1}] [expr {$y1 + $inner}] [expr {$h1 + 1.4}] [expr {$y1 + $outer}]
 topplate [expr {$h1 + 0.75}] $yc 0
-pin y metal3 [expr {$h1 + 0.75}] [expr {$y1 + 0.9}]
+pin y metal3 [expr {$h1 + 0.75}] [expr {$y1 + $middle}]
 
 # S: drains of M2, M3 and MB, source of M4
 upper [expr {$x2 - $h2}] $m4right 0
-pin s metal3 [expr {$x3 + $h3 + 1.25}] 0.9
+pin s metal3 [expr {$x3 + $h3 + 1.25}] $middle
 
 # sb: MB sources, its n-well tap and RBD below the well
 set tapb [expr {-$finger(MB) / 2.0 - 1.0}]
@@ -251,11 +312,11 @@ stack 1 3 [expr {$xb - 2.0}] [expr {$tapb - 0.15}] [expr {$xb + 2.0}] [expr {$ta
 lower [expr {$x4 - $h4}] $rlright 0
 set rltop [res RL $rlleft -0.61]
 head RL $rlleft -0.61
-pin rfout metal3 [expr {$rlleft - 0.75}] -0.9
+pin rfout metal3 [expr {$rlleft - 0.75}] -$middle
 
 # vss: bands of M2 and M3, ties, RB, bypass bottom plates, all met on the spine.
 # The row tie stops short of MB's n-well.
-set tie1 [expr {$y1 - 2.0}]
+set tie1 [expr {$y1 - $finger(M1) / 2 - 0.75}]
 set tie2 0.0
 foreach name {M2 M3 M4} {
     set clear [expr {$up($name) > 0 ? 0.75 : 1.6}]
@@ -268,7 +329,7 @@ tie [expr {$wellright + 1.2}] [expr {$strap + 2.0}] $tie2
 rect metal5 $spine [expr {$tie2 - 0.3}] [expr {$spine + 3.0}] [expr {$yc - 3.6}]
 stack 1 5 $spine [expr {$tie2 - 0.3}] [expr {$spine + 3.0}] [expr {$tie2 + 0.3}]
 stack 1 5 $spine [expr {$tie1 - 0.3}] [expr {$spine + 3.0}] [expr {$tie1 + 0.3}]
-stack 3 5 $spine -1.115 [expr {$spine + 3.0}] -$inner
+stack 3 5 $spine -$outer [expr {$spine + 3.0}] -$inner
 rect metal3 $spine [expr {$rbtop - 0.25}] [expr {$rbleft + $w(RB)}] [expr {$rbtop + 0.25}]
 head RB $rbleft $rbtop
 stack 3 5 $spine [expr {$rbtop - 0.25}] [expr {$spine + 3.0}] [expr {$rbtop + 0.25}]
@@ -280,8 +341,13 @@ rect metal5 $strap [expr {$tie2 - 0.3}] [expr {$strap + 2.0}] [expr {$yc + 4.0}]
 stack 1 5 $strap [expr {$tie2 - 0.3}] [expr {$strap + 2.0}] [expr {$tie2 + 0.3}]
 pin vss metal5 [expr {$spine + 1.5}] 4.0
 
-# vdd: tops of RD and RL, bottom of RBD, bottom plate of CGB
+# vdd: tops of RD and RL, bottom of RBD, bottom plate of CGB. The rail keeps
+# above the highest gate feed.
+set gfeed 14.0
 set vdd [expr {$y1 + 7.5}]
+foreach {device resistor} {M3 RG3 MB RGB M4 RG4} {
+    set vdd [expr {max($vdd, [feedline $device $resistor $gfeed] + 0.45)}]
+}
 rect metal3 $rdleft [expr {$rdtop - 0.25}] [expr {$rdleft + $w(RD)}] [expr {$vdd + 1.5}]
 head RD $rdleft $rdtop
 rect metal3 $rlleft [expr {$rltop - 0.25}] $rlright [expr {$vdd + 1.5}]
@@ -317,7 +383,6 @@ bottomplate $xg2 $yc
 rect metal4 [expr {$xg2 - 0.5}] [expr {-$finger(M2) / 2 - 0.9}] [expr {$xg2 + 0.5}] [expr {$yc - 2.2}]
 rect metal2 [expr {$xg2 - 0.8}] [expr {-$finger(M2) / 2 - 0.075}] [expr {$x2 - $h2 + 0.5}] [expr {-$finger(M2) / 2 - 0.9}]
 gate M2 $xg2 0
-set gfeed 14.0
 set rg2left [expr {$spine - 3.5}]
 res RG2 $rg2left [expr {$gfeed - $l(RG2) - 0.48}]
 rect metal2 $rg2left [expr {$gfeed - 0.185}] [expr {$xg2 + 0.5}] [expr {$gfeed + 0.185}]
@@ -328,6 +393,7 @@ pin vb2 metal2 [expr {$rg2left + 0.25}] [expr {$gfeed - $l(RG2) - 0.78}]
 # gate strap of a device up to the plate above it, and its feed resistor out to a pin
 proc gatefeed {device resistor port x feed} {
     global finger l yc
+    set feed [feedline $device $resistor $feed]
     gate $device $x 0
     rect metal4 [expr {$x - 0.5}] [expr {$finger($device) / 2 + 0.4}] [expr {$x + 0.5}] [expr {$yc - 2.2}]
     set left [expr {$x + 2.3}]
@@ -342,11 +408,9 @@ proc gatefeed {device resistor port x feed} {
 bottomplate $x3 $yc
 gatefeed M3 RG3 vb3 $x3 $gfeed
 
-# gb: CGB top plate down to the MB gate strap. RGB is fed from higher up than
-# the others, because MB's longer fingers bring its gate strap up to RGB's pad.
-set gbfeed [expr {$gfeed + 0.8}]
+# gb: CGB top plate down to the MB gate strap
 topplate $xb $yc
-gatefeed MB RGB vbb $xb $gbfeed
+gatefeed MB RGB vbb $xb $gfeed
 
 # g4: CG4 top plate down to the M4 gate strap, tapped under CG4
 set xg4 [expr {$cg4left + 3.0}]
