@@ -77,9 +77,12 @@ clean:
 	rm -rf build
 
 # doc/datasheet.md and the README's results table: the spec check of both configurations, the
-# pad and curve benches at every corner, then the generator. signoff run exits 1 on a missed
-# row, so only a run that left no report stops here; the generator judges the rest.
+# same benches on the schematics, the pad and curve benches at every corner, then the generator.
+# signoff run and signoff sim exit 1 on a missed row, so only a run that left no report or no
+# values stops here; the generator judges the rest. The schematic runs leave out the model bench
+# (15 minutes), whose row is judged on the model alone.
 DATASHEET_CORNERS := typical slow slow_cold fast fast_hot
+DATASHEET_SCHEMATIC_BENCHES := ac noise tran sparam mc iip3 loop
 DATASHEET_JOBS ?= 3
 .PHONY: datasheet
 datasheet: netlists layout model-records
@@ -89,6 +92,10 @@ datasheet: netlists layout model-records
 		signoff run signoff/$$config.toml --only spec -j $(DATASHEET_JOBS) --out build/datasheet/$$config || \
 			test -f build/datasheet/$$config/report.json || exit 1; \
 	done
+	@signoff sim signoff/lna.toml $(DATASHEET_SCHEMATIC_BENCHES) --schematic -j $(DATASHEET_JOBS) \
+		--out build/datasheet/lna_schematic || test -f build/datasheet/lna_schematic/spec/values.csv || exit 1
+	@signoff sim signoff/lna_core.toml ac --schematic -j $(DATASHEET_JOBS) \
+		--out build/datasheet/lna_core_schematic || test -f build/datasheet/lna_core_schematic/spec/values.csv || exit 1
 	@for corner in $(DATASHEET_CORNERS); do \
 		signoff sim tools/datasheet.toml pad --corner $$corner --at cpad_ff=0,50,100 -j $(DATASHEET_JOBS) \
 			--out build/datasheet/pad/$$corner || exit 1; \

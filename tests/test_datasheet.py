@@ -143,3 +143,89 @@ def test_a_missed_figure_is_not_rounded_onto_its_bound():
     assert datasheet.shown(-7.0004, {"max": -7}) == "-7.00"
     assert datasheet.shown(-7.0004, {"min": -7}) == "-7.0004"
     assert datasheet.marked(4.0004, {"max": 4.0}) == "4.0004 (missed)"
+
+
+def schematic_values():
+    return datasheet.read_values(CASES / "datasheet_schematic_values.csv", CORNERS)
+
+
+def corner_table():
+    lines = datasheet.corner_rows(limits(), CORNERS, ("lna", values(), ["lna_core"]),
+                                  ("lna_schematic", schematic_values(), []))
+    return {tuple(cell.strip(" `") for cell in line.split("|")[1:3]): [cell.strip() for cell in line.split("|")[3:-1]]
+            for line in lines}
+
+
+def test_corner_table_known_answer():
+    table = corner_table()
+    assert len(table) == 13
+    assert table[("gain", "extracted, run lna")] == ["at least 12 dB", "12.50", "11.00 (missed)", "13.00"]
+    assert table[("gain", "schematic, run lna_schematic")] == ["at least 12 dB", "12.60", "11.50 (missed)", "no figure"]
+    assert table[("s11", "schematic, run lna_schematic")][1:3] == ["-7.80", "-6.90 (missed)"]
+    assert table[("nf", "schematic, run lna_schematic")][1:3] == ["3.80", "4.60"]
+    assert table[("nf_typical", "extracted, run lna")] == ["at most 4 dB, typical only", "4.50 (missed)", "–", "–"]
+    assert table[("mismatch_yield", "extracted, run lna")][1:] == ["–", "20 of 40 (missed)", "–"]
+    assert table[("mismatch_yield", "schematic, run lna_schematic")][1:] == ["–", "39 of 40", "–"]
+    assert table[("model_gain", "model, run lna")][1:] == ["no figure"] * 3
+    assert ("model_gain", "schematic, run lna_schematic") not in table
+    assert table[("nf_stretch", "schematic, run lna_schematic")][:2] == ["at most 3.5 dB, typical only, stretch", "3.80 (missed)"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_cell_is_the_worst_of_its_conditions(order):
+    own = [datasheet.Figure("gain", "typical", f"cload={load}", value, "dB", "schematic")
+           for load, value in [("1p", 12.4), ("4p", 11.8), ("2p", 12.1)]][::order]
+    line = datasheet.corner_line(row("gain"), CORNERS, own, "schematic, run lna_schematic")
+    assert line.split("|")[4:7] == [" 11.80 (missed) ", " no figure ", " no figure "]
+    own = [datasheet.Figure("s11", "slow", f"cload={load}", value, "dB", "schematic")
+           for load, value in [("1p", -7.9), ("4p", -7.2)]][::order]
+    assert datasheet.corner_line(row("s11"), CORNERS, own, "schematic").split("|")[5] == " -7.20 "
+
+
+def test_schematic_run_with_an_extracted_cell_fails():
+    with pytest.raises(datasheet.DatasheetError, match="--schematic"):
+        datasheet.corner_rows(limits(), CORNERS, ("lna", values(), ["lna_core"]),
+                              ("lna_schematic", schematic_values(), ["lna_core"]))
+
+
+def schematic_run(folder, values_text):
+    (folder / "spec" / "ac").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "lna_core.schematic.spice").write_text(".subckt lna_core\n.ends\n")
+    if values_text is not None:
+        (folder / "spec" / "values.csv").write_text(values_text)
+    return folder
+
+
+def test_schematic_run_reads(tmp_path):
+    folder = schematic_run(tmp_path, (CASES / "datasheet_schematic_values.csv").read_text())
+    benches, figures, extracted, schematic = datasheet.read_schematic_run(folder, "signoff/lna_core.toml", limits())
+    assert (benches, extracted, schematic) == (["ac"], [], ["lna_core"])
+    assert figures[1] == datasheet.Figure("gain", "slow", "", 11.5, "dB", "schematic")
+
+
+@pytest.mark.parametrize("values_file, message", [
+    (None, "values.csv is missing"),
+    ("", "header None"),
+    ("datasheet_schematic_values_garbled.csv", "4 fields, not 5"),
+])
+def test_missing_empty_or_garbled_schematic_values_fail(tmp_path, values_file, message):
+    folder = schematic_run(tmp_path, (CASES / values_file).read_text() if values_file else values_file)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_schematic_run(folder, "signoff/lna_core.toml", limits())
+
+
+def test_schematic_run_without_a_bench_fails(tmp_path):
+    folder = schematic_run(tmp_path, (CASES / "datasheet_schematic_values.csv").read_text())
+    with pytest.raises(datasheet.DatasheetError, match="no run of tran, noise, sparam, mc, iip3, loop$"):
+        datasheet.read_schematic_run(folder, "signoff/lna.toml", limits())
+
+
+def test_corner_table_columns_follow_the_limits():
+    runs = [("lna", "signoff/lna.toml", limits(), values(), report(), ["lna_core"], ["lna_bias"])]
+    schematic = [("lna_schematic", "signoff/lna.toml", limits(), ["ac", "noise"], schematic_values(), [],
+                  ["lna_core", "lna_bias"])]
+    lines = datasheet.corners_block(runs, schematic, "commit 0000000")
+    assert lines[2:4] == ["| Row | Source | Limit | typical | slow | fast |", "|---|---|---|---|---|---|"]
+    assert "`signoff sim signoff/lna.toml ac noise --schematic` (run lna_schematic)" in lines[0]
+    assert len(lines) == 4 + 13

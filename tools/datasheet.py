@@ -24,6 +24,10 @@ SIGNOFF_RUNS = [
     ("lna", "signoff/lna.toml", "signoff/lna.limits.toml"),
     ("lna_core", "signoff/lna_core.toml", "signoff/lna_core.limits.toml"),
 ]
+# each signoff run's twin on the schematics, which runs every bench of its configuration but the
+# model bench, since the model row is judged on the model alone
+SCHEMATIC_RUNS = {"lna": "lna_schematic", "lna_core": "lna_core_schematic"}
+MODEL_BENCH = "model"
 DESIGN_CONFIG = "tools/datasheet.toml"
 PAD_FF = (0, 50, 100)
 
@@ -272,12 +276,13 @@ def marked(value, bound):
 
 # electrical table
 
-def limit_text(row, corners):
+def limit_text(row, corners, unit=""):
+    unit = f" {unit}" if unit else ""
     words = []
     if "min" in row:
-        words.append(f"at least {row['min']:g}")
+        words.append(f"at least {row['min']:g}{unit}")
     if "max" in row:
-        words.append(f"at most {row['max']:g}")
+        words.append(f"at most {row['max']:g}{unit}")
     text = " and ".join(words)
     if row.get("statistic") == "mean" and "samples" in row and "min" in row:
         text += f" ({math.ceil(row['min'] * row['samples'] - 1e-9)} of {row['samples']})"
@@ -310,14 +315,22 @@ def run_cells(folder):
     return extracted, schematic
 
 
-def electrical_rows(name, limits, figures, report, extracted):
-    """Table lines of one run's rows, checked against the report's own worst figures and verdicts."""
-    corners = [corner["name"] for corner in limits["corner"]]
-    items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
+def check_rows(name, limits, figures):
     known = {row["name"] for row in limits["spec"]}
     strays = sorted({figure.row for figure in figures} - known)
     if strays:
         raise DatasheetError(f"run {name}: values.csv holds rows that the limits do not: {', '.join(strays)}")
+
+
+def is_model(row):
+    return row["figure"].split(".")[0] == MODEL_BENCH
+
+
+def electrical_rows(name, limits, figures, report, extracted):
+    """Table lines of one run's rows, checked against the report's own worst figures and verdicts."""
+    corners = [corner["name"] for corner in limits["corner"]]
+    items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
+    check_rows(name, limits, figures)
 
     lines = []
     for row in limits["spec"]:
@@ -326,7 +339,7 @@ def electrical_rows(name, limits, figures, report, extracted):
         label = LABELS.get(row["name"], row.get("about", row["name"])) + unit
         if row.get("stretch"):
             label += ", stretch"
-        source = "model" if row["figure"].split(".")[0] == "model" else "extracted" if extracted else "schematic"
+        source = "model" if is_model(row) else "extracted" if extracted else "schematic"
         source += f", run {name}"
         limit = limit_text(row, corners)
 
@@ -360,6 +373,61 @@ def electrical_rows(name, limits, figures, report, extracted):
         lines.append(f"| `{row['name']}` | {label} | {limit} | {typical} | {figure_text(row, low)} at {where} | "
                      f"{status} | {source} |")
     return lines
+
+
+# corner table
+
+def corner_cell(row, figures):
+    """A row's figure at one corner, the worst of them where its conditions give several."""
+    if not figures:
+        return "no figure"
+    low = worst(row, figures)
+    text = figure_text(row, low)
+    return f"{text} (missed)" if margin(row, low.value) < 0 else text
+
+
+def corner_line(row, corners, figures, source):
+    own = [figure for figure in figures if figure.row == row["name"]]
+    holds = row.get("corners", corners)
+    cells = [corner_cell(row, [figure for figure in own if figure.corner == corner]) if corner in holds else "–"
+             for corner in corners]
+    limit = limit_text(row, corners, row.get("unit", "")) + (", stretch" if row.get("stretch") else "")
+    return f"| `{row['name']}` | {source} | {limit} | " + " | ".join(cells) + " |"
+
+
+def corner_rows(limits, corners, extracted_run, schematic_run):
+    """Lines of one configuration's rows, each extracted (or model) line with its schematic line below."""
+    name, figures, extracted = extracted_run
+    schematic_name, schematic_figures, schematic_extracted = schematic_run
+    if [corner["name"] for corner in limits["corner"]] != corners:
+        raise DatasheetError(f"run {name}: its corners are not {', '.join(corners)}")
+    if schematic_extracted:
+        raise DatasheetError(f"run {schematic_name} simulated {', '.join(schematic_extracted)} from its "
+                             "extracted layout; it must run with --schematic")
+    check_rows(name, limits, figures)
+    check_rows(schematic_name, limits, schematic_figures)
+
+    lines = []
+    for row in limits["spec"]:
+        if is_model(row):
+            lines.append(corner_line(row, corners, figures, f"model, run {name}"))
+            continue
+        lines.append(corner_line(row, corners, figures, f"{'extracted' if extracted else 'schematic'}, run {name}"))
+        lines.append(corner_line(row, corners, schematic_figures, f"schematic, run {schematic_name}"))
+    return lines
+
+
+def read_schematic_run(folder, config, limits):
+    """Benches, figures and netlists of a schematic run, which must hold every bench of its
+    configuration but the model bench."""
+    folder = pathlib.Path(folder)
+    benches = [bench["name"] for bench in config_benches(config) if bench.get("name") != MODEL_BENCH]
+    missing = [bench for bench in benches if not (folder / "spec" / bench).is_dir()]
+    if missing:
+        raise DatasheetError(f"{relative(folder)} holds no run of {', '.join(missing)}")
+    figures = read_values(folder / "spec" / "values.csv", [corner["name"] for corner in limits["corner"]])
+    extracted, schematic = run_cells(folder)
+    return benches, figures, extracted, schematic
 
 
 # run names
@@ -407,20 +475,46 @@ def check_inputs(name, report):
 
 # blocks
 
+def netlist_words(extracted, schematic):
+    parts = ([f"{', '.join(extracted)} from its extracted layout"] if extracted else []) + \
+            ([f"{', '.join(schematic)} from its schematic"] if schematic else [])
+    return " and ".join(parts)
+
+
 def electrical_block(runs, tree):
     lines = [
         f"Generated by tools/datasheet.py from {' and '.join(f'`signoff run {config} --only spec` (run {name})' for name, config, *_ in runs)} "
         f"on {tree}.",
     ]
     for name, _, _, _, _, extracted, schematic in runs:
-        parts = ([f"{', '.join(extracted)} from its extracted layout"] if extracted else []) + \
-                ([f"{', '.join(schematic)} from its schematic"] if schematic else [])
-        lines[-1] += f" Run {name} simulates {' and '.join(parts)}."
+        lines[-1] += f" Run {name} simulates {netlist_words(extracted, schematic)}."
     lines[-1] += (" The worst figure is the one nearest its bound, or furthest past it, over the corners at "
                   "which the row holds.")
     lines += ["", "| Row | Parameter | Limit | Typical | Worst | Status | Source |", "|---|---|---|---|---|---|---|"]
     for name, _, limits, figures, report, extracted, _ in runs:
         lines += electrical_rows(name, limits, figures, report, extracted)
+    return lines
+
+
+def corners_block(runs, schematic_runs, tree):
+    corners = [corner["name"] for corner in runs[0][2]["corner"]]
+    signed = " and ".join(f"`signoff run {config} --only spec` (run {name})" for name, config, *_ in runs)
+    simulated = " and ".join(f"`signoff sim {config} {' '.join(benches)} --schematic` (run {name})"
+                             for name, config, _, benches, *_ in schematic_runs)
+    words = [f"Generated by tools/datasheet.py from runs on {tree}.",
+             f"The extracted lines come from {signed}."]
+    words += [f"Run {name} simulates {netlist_words(extracted, schematic)}." for name, *_, extracted, schematic in runs]
+    words += [f"The schematic lines come from {simulated}, which simulate every cell from its schematic.",
+              f"The model line comes from the model bench of run {runs[0][0]}.",
+              "Where a row holds under several conditions at one corner, its cell gives the worst of them. "
+              "A figure that misses its limit is marked (missed), and a dash stands at a corner where the row does "
+              "not hold."]
+    lines = [" ".join(words), "",
+             "| Row | Source | Limit | " + " | ".join(corners) + " |", "|" + "---|" * (len(corners) + 3)]
+    for (name, _, limits, figures, _, extracted, _), (schematic_name, _, _, _, schematic_figures, schematic_extracted, _) \
+            in zip(runs, schematic_runs):
+        lines += corner_rows(limits, corners, (name, figures, extracted),
+                             (schematic_name, schematic_figures, schematic_extracted))
     return lines
 
 
@@ -769,12 +863,18 @@ def main():
         figures = read_values(folder / "spec" / "values.csv", [corner["name"] for corner in limits["corner"]])
         extracted, schematic = run_cells(folder)
         runs.append((name, config, limits, figures, report, extracted, schematic))
+    schematic_runs = []
+    for name, config, limits, *_ in runs:
+        schematic_name = SCHEMATIC_RUNS[name]
+        schematic_runs.append((schematic_name, config, limits,
+                               *read_schematic_run(runs_folder / schematic_name, config, limits)))
     name, config, limits, figures, *_ = runs[0]
     corners = [corner["name"] for corner in limits["corner"]]
 
     pad = pad_block(limits, runs_folder / "pad", tree)
     blocks = {
         "electrical": electrical_block(runs, tree),
+        "corners": corners_block(runs, schematic_runs, tree),
         "conditions": conditions_block(limits),
         "ports": ports_block(limits, runs_folder / name, name),
         "power": power_block(limits, runs_folder / name, name),
@@ -811,11 +911,11 @@ def main():
 
     readme = pathlib.Path(args.readme)
     readme_text = readme.read_text() if readme.is_file() else ""
-    if START.findall(readme_text) != ["electrical"]:
-        raise DatasheetError(f"{relative(readme)} must hold the electrical block alone")
-    readme.write_text(replace_blocks(readme_text, {"electrical": blocks["electrical"]}, relative(readme)))
+    if START.findall(readme_text) != ["corners"]:
+        raise DatasheetError(f"{relative(readme)} must hold the corners block alone")
+    readme.write_text(replace_blocks(readme_text, {"corners": blocks["corners"]}, relative(readme)))
 
-    print("\n".join(blocks["electrical"][2:]))
+    print("\n".join(blocks["corners"][2:]))
     print()
     print("\n".join(pad[2:]))
     if problem:
