@@ -29,8 +29,35 @@ foreach {name type width length count} $sizes {
     set n($name) $count
 }
 
+# DC current per finger in mA at typical. Straps and cuts are sized for 20 percent
+# more, to cover the corners, against the average DC limits of
+# $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, in mA per um of
+# width for a metal (metal6 is TopMetal1) and in mA per cut for a via (via5 is TopVia1).
+set perfinger {M1 0.069 M2 0.112 M3 0.155 MB 0.131 M4 0.070}
+array set limit {
+    metal1 1.0 metal2 2.0 metal3 2.0 metal4 2.0 metal5 2.0 metal6 15.0
+    via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4
+}
+set margin 1.2
+foreach {name current} $perfinger {
+    set ifinger($name) $current
+    set amps($name) [expr {$current * $n($name)}]
+}
+
 load lna_core -silent
 snap internal
+
+# metal width in um for a DC current in mA, and the cuts it needs
+proc span {layer current} {
+    global limit margin
+    return [expr {$current * $margin / $limit($layer)}]
+}
+proc cuts {layer current} {
+    global limit margin
+    return [expr {int(ceil($current * $margin / $limit($layer)))}]
+}
+# cuts Magic makes along a via1 to via4 of this length
+proc fit {length} { return [expr {int(floor(($length + 0.21) / 0.41 + 1e-6))}] }
 
 proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
 
@@ -115,7 +142,7 @@ foreach name {M1 M2 M3 M4 MB} {
     set outer [expr {min($outer, double($w($name)) / $n($name) / 2 - 0.135)}]
 }
 proc bands {name x y ends {upper {-9 9}} {lower {-9 9}}} {
-    global n pitch finger inner outer kind
+    global n pitch finger inner outer kind ifinger
     set f $finger($name)
     set end [expr {$f / 2 - 0.15}]
     set diffusion [expr {$kind($name) eq "pmos" ? "pdiff" : "ndiff"}]
@@ -159,10 +186,72 @@ proc bands {name x y ends {upper {-9 9}} {lower {-9 9}}} {
         rect via1 [expr {$cx - 0.1}] [expr {$y + $side * $from}] [expr {$cx + 0.1}] [expr {$y + $side * min($to, $outer - 0.045)}]
         rect via2 [expr {$cx - 0.1}] [expr {$y + $side * ($inner + 0.045)}] [expr {$cx + 0.1}] [expr {$y + $side * ($outer - 0.045)}]
     }
+
+    # a column shared by two fingers carries both their currents
+    set column [expr {2 * $ifinger($name)}]
+    set via2 [fit [expr {$outer - $inner - 0.09}]]
+    foreach range [list $upper $lower] {
+        lassign $range from to
+        set via1 [fit [expr {min($to, $end, $outer - 0.045) - max(0.165, $from)}]]
+        if {$via1 < [cuts via1 $column] || $via2 < [cuts via2 $column]} {
+            error "$name: $via1 via1 and $via2 via2 a column are too few for $column mA"
+        }
+    }
 }
 set middle [expr {($inner + $outer) / 2}]
-proc upper {x1 x2 y} { global inner outer; rect metal3 $x1 [expr {$y + $inner}] $x2 [expr {$y + $outer}] }
-proc lower {x1 x2 y} { global inner outer; rect metal3 $x1 [expr {$y - $outer}] $x2 [expr {$y - $inner}] }
+# a band can be widened away from the fingers' centre for a current
+proc upper {x1 x2 y {width 0}} {
+    global inner outer
+    rect metal3 $x1 [expr {$y + $inner}] $x2 [expr {$y + max($outer, $inner + $width)}]
+}
+proc lower {x1 x2 y {width 0}} {
+    global inner outer
+    rect metal3 $x1 [expr {$y - max($outer, $inner + $width)}] $x2 [expr {$y - $inner}]
+}
+
+# band on one side of a row whose current runs linearly from i1 at x1 to i2 at x2,
+# in steps each as wide as the larger current at its ends needs
+proc taper {layer x1 x2 y side i1 i2 {steps 8}} {
+    global inner outer
+    for {set step 0} {$step < $steps} {incr step} {
+        set a [expr {$x1 + ($x2 - $x1) * $step / double($steps)}]
+        set b [expr {$x1 + ($x2 - $x1) * ($step + 1) / double($steps)}]
+        set current [expr {max($i1 + ($i2 - $i1) * $step / double($steps), $i1 + ($i2 - $i1) * ($step + 1) / double($steps))}]
+        set edge [expr {$inner + max($outer - $inner, [span $layer $current])}]
+        rect $layer $a [expr {$y + $side * $inner}] $b [expr {$y + $side * $edge}]
+    }
+}
+
+# via stacks from a band up to metal5, or on to TopMetal1 (top 6), spread over
+# each stretch {x1 x2}. The band collects density mA per um, and the stacks are
+# close enough that each one passes no more than a single TopVia1 cut takes, or
+# that the band between two of them stays within its own limit.
+proc taps {y side density stretches top} {
+    global inner outer limit margin
+    if {$top == 6} {
+        set share [expr {$limit(via5) / $margin}]
+    } else {
+        set share [expr {2 * $limit(metal3) * ($outer - $inner) / $margin}]
+    }
+    set reach [expr {$share / $density}]
+    set length [expr {max(0.62, 0.41 * ([cuts via3 $share] - 1) + 0.3)}]
+    set low [expr {$y + $side * $inner}]
+    set high [expr {$y + $side * max($outer, $inner + 0.62)}]
+    foreach {x1 x2} $stretches {
+        set count [expr {int(ceil(($x2 - $x1 - $length) / $reach)) + 1}]
+        set step [expr {($x2 - $x1 - $length) / max(1, $count - 1)}]
+        for {set tap 0} {$tap < $count} {incr tap} {
+            set a [expr {$x1 + $tap * $step}]
+            set b [expr {$a + $length}]
+            stack 3 5 $a [expr {$y + min($side * $inner, $side * $outer)}] $b [expr {$y + max($side * $inner, $side * $outer)}]
+            rect metal5 $a $low $b $high
+            if {$top == 6} {
+                set middle [expr {($a + $b) / 2}]
+                rect via5 [expr {$middle - 0.31}] $low [expr {$middle + 0.31}] $high
+            }
+        }
+    }
+}
 
 # gate contact from the strap of a MOS up to metal4
 proc gate {name x y} {
@@ -236,10 +325,14 @@ set h4 [expr {$n(M4) / 2.0 * $pitch + 0.15}]
 set hb [expr {$n(MB) / 2.0 * $pitch + 0.15}]
 set x2 [expr {$x3 - $h3 - 1.0 - $h2}]
 set xb [expr {$x3 + $h3 + 2.5 + $hb}]
-set x4 [expr {$xb + $hb + 2.5 + $h4}]
+# RBD's supply crosses the row between MB and M4 on metal4
+set dropleft [expr {$xb + $hb + 0.6}]
+set dropright [expr {$dropleft + max(1.0, [span metal4 $amps(MB)])}]
+set x4 [expr {max($xb + $hb + 2.5, $dropright + 0.6) + $h4}]
 set rbleft [expr {-$h1 - 1.5 - $w(RB)}]
-set xg2 [expr {$rbleft - 3.5}]
-set spine [expr {$xg2 - 8.5}]
+set xg2 [expr {min($rbleft - 3.5, $x2 - $h2 - 0.9)}]
+set spinewidth [expr {max(3.0, [span metal5 [expr {$amps(M1) + $amps(M2) + $amps(M3)}]])}]
+set spine [expr {$xg2 - 5.5 - $spinewidth}]
 set m4right [expr {$x4 + $h4}]
 set rlleft [expr {$m4right + 3.0}]
 set rlright [expr {$rlleft + $w(RL)}]
@@ -271,7 +364,7 @@ cap CGB $cgbleft $yc
 cap CG4 $cg4left $yc
 
 # X: M1 sources, RB, top plate of CC2
-lower $rbleft $h1 $y1
+lower $rbleft $h1 $y1 [span metal3 $amps(M1)]
 set rbtop [res RB $rbleft [expr {$y1 - 0.61}]]
 head RB $rbleft [expr {$y1 - 0.61}]
 rect metal5 [expr {-$h1 - 1.4}] [expr {$y1 - $outer}] [expr {-$h1 - 0.1}] [expr {$yc - 1.0}]
@@ -281,7 +374,7 @@ pin rfin metal3 [expr {$rbleft + 1.0}] [expr {$y1 - $middle}]
 
 # Y: M1 drains, RD, top plate of CC3
 set rdleft [expr {$h1 + 1.5}]
-upper [expr {-$h1}] [expr {$rdleft + $w(RD)}] $y1
+upper [expr {-$h1}] [expr {$rdleft + $w(RD)}] $y1 [span metal3 $amps(M1)]
 set rdtop [res RD $rdleft [expr {$y1 + 0.61}]]
 head RD $rdleft [expr {$y1 + 0.61}]
 rect metal5 [expr {$h1 + 0.1}] [expr {$y1 + $inner}] [expr {$h1 + 1.4}] [expr {$yc - 1.0}]
@@ -293,23 +386,37 @@ pin y metal3 [expr {$h1 + 0.75}] [expr {$y1 + $middle}]
 upper [expr {$x2 - $h2}] $m4right 0
 pin s metal3 [expr {$x3 + $h3 + 1.25}] $middle
 
+# The band alone cannot carry the current that MB and M4 hand over to M2 and M3,
+# so a TopMetal1 strap above it runs the length of the row. TopMetal1 lies far
+# above the substrate and keeps s narrow.
+set density 0.0
+foreach name {M2 M3 MB M4} {
+    set density [expr {max($density, $ifinger($name) / $pitch)}]
+}
+taps 0 1 $density [list [expr {$x2 - $h2}] [expr {$dropleft - 0.3}] [expr {$dropright + 0.3}] $m4right] 6
+rect metal6 [expr {$x2 - $h2}] [expr {$inner - 0.51}] $m4right [expr {$inner + 1.13}]
+
 # sb: MB sources, its n-well tap and RBD below the well
 set tapb [expr {-$finger(MB) / 2.0 - 1.0}]
 set wellleft [expr {$xb - $hb - 0.6}]
 set wellright [expr {$xb + $hb + 0.6}]
 rect nwell $wellleft [expr {$tapb - 0.8}] $wellright [expr {$finger(MB) / 2.0 + 1.0}]
 tie [expr {$xb - $hb + 0.3}] [expr {$xb + $hb - 0.3}] $tapb nsd nsc
-lower [expr {$xb - $hb}] [expr {$xb + $hb}] 0
 set rbdleft [expr {$xb - $w(RBD) / 2.0}]
+set rbdright [expr {$rbdleft + $w(RBD)}]
 set rbdlow [expr {$tapb - 4.5}]
 set rbdtop [res RBD $rbdleft $rbdlow]
 head RBD $rbdleft $rbdtop
-rect metal3 $rbdleft [expr {$rbdtop - 0.25}] [expr {$rbdleft + $w(RBD)}] [expr {$rbdtop + 0.25}]
-rect metal3 [expr {$xb - 2.0}] [expr {$rbdtop - 0.25}] [expr {$xb + 2.0}] -$inner
+rect metal3 $rbdleft [expr {$rbdtop - 0.25}] $rbdright -$inner
+set outside [expr {$amps(MB) * ($rbdleft - $xb + $hb) / (2 * $hb)}]
+taper metal3 [expr {$xb - $hb}] $rbdleft 0 -1 0 $outside 4
+taper metal3 [expr {$xb + $hb}] $rbdright 0 -1 0 $outside 4
 stack 1 3 [expr {$xb - 2.0}] [expr {$tapb - 0.15}] [expr {$xb + 2.0}] [expr {$tapb + 0.15}]
 
 # rfout: M4 drains and RL
 lower [expr {$x4 - $h4}] $rlright 0
+taper metal3 [expr {$x4 - $h4}] $m4right 0 -1 0 $amps(M4)
+lower $m4right $rlright 0 [span metal3 $amps(M4)]
 set rltop [res RL $rlleft -0.61]
 head RL $rlleft -0.61
 pin rfout metal3 [expr {$rlleft - 0.75}] -$middle
@@ -326,16 +433,27 @@ lower $spine [expr {$x3 + $h3}] 0
 tie $spine $h1 $tie1
 tie $spine [expr {$wellleft - 1.2}] $tie2
 tie [expr {$wellright + 1.2}] [expr {$strap + 2.0}] $tie2
-rect metal5 $spine [expr {$tie2 - 0.3}] [expr {$spine + 3.0}] [expr {$yc - 3.6}]
-stack 1 5 $spine [expr {$tie2 - 0.3}] [expr {$spine + 3.0}] [expr {$tie2 + 0.3}]
-stack 1 5 $spine [expr {$tie1 - 0.3}] [expr {$spine + 3.0}] [expr {$tie1 + 0.3}]
-stack 3 5 $spine -$outer [expr {$spine + 3.0}] -$inner
-rect metal3 $spine [expr {$rbtop - 0.25}] [expr {$rbleft + $w(RB)}] [expr {$rbtop + 0.25}]
+set spineright [expr {$spine + $spinewidth}]
+rect metal5 $spine [expr {$tie2 - 0.3}] $spineright [expr {$yc - 3.6}]
+stack 1 5 $spine [expr {$tie2 - 0.3}] $spineright [expr {$tie2 + 0.3}]
+stack 1 5 $spine [expr {$tie1 - 0.3}] $spineright [expr {$tie1 + 0.3}]
+stack 3 5 $spine -$outer $spineright -$inner
+set rbhalf [expr {max(0.25, [span metal3 $amps(M1)] / 2)}]
+rect metal3 $spine [expr {$rbtop - $rbhalf}] [expr {$rbleft + $w(RB)}] [expr {$rbtop + $rbhalf}]
 head RB $rbleft $rbtop
-stack 3 5 $spine [expr {$rbtop - 0.25}] [expr {$spine + 3.0}] [expr {$rbtop + 0.25}]
+stack 3 5 $spine [expr {$rbtop - $rbhalf}] $spineright [expr {$rbtop + $rbhalf}]
 set cg1right [expr {$cc2left - 2.0}]
 rect metal5 [expr {$cg1right - 1.7}] [expr {$yc - 6.0}] [expr {$cg1right - 0.5}] [expr {$yc + 0.5}]
-rect metal5 [expr {$cg1right - 1.7}] [expr {$yc - 6.0}] [expr {$spine + 3.0}] [expr {$yc - 4.5}]
+rect metal5 [expr {$cg1right - 1.7}] [expr {$yc - 6.0}] $spineright [expr {$yc - 4.5}]
+
+# M2 and M3 sink more current than their band can take to the spine, so stacks
+# from the band feed a metal5 strap that widens below the row
+taps 0 -1 [expr {max($ifinger(M2), $ifinger(M3)) / $pitch}] [list [expr {$x2 - $h2}] [expr {$x3 + $h3}]] 5
+set sinks [expr {$amps(M2) + $amps(M3)}]
+taper metal5 [expr {$x3 + $h3}] [expr {$x3 - $h3}] 0 -1 0 $amps(M3) 4
+taper metal5 [expr {$x3 - $h3}] [expr {$x2 + $h2}] 0 -1 $amps(M3) $amps(M3) 1
+taper metal5 [expr {$x2 + $h2}] [expr {$x2 - $h2}] 0 -1 $amps(M3) $sinks
+taper metal5 [expr {$x2 - $h2}] $spine 0 -1 $sinks $sinks 1
 rect metal5 $cg4right [expr {$yc + 1.0}] [expr {$strap + 2.0}] [expr {$yc + 4.0}]
 rect metal5 $strap [expr {$tie2 - 0.3}] [expr {$strap + 2.0}] [expr {$yc + 4.0}]
 stack 1 5 $strap [expr {$tie2 - 0.3}] [expr {$strap + 2.0}] [expr {$tie2 + 0.3}]
@@ -348,18 +466,20 @@ set vdd [expr {$y1 + 7.5}]
 foreach {device resistor} {M3 RG3 MB RGB M4 RG4} {
     set vdd [expr {max($vdd, [feedline $device $resistor $gfeed] + 0.45)}]
 }
-rect metal3 $rdleft [expr {$rdtop - 0.25}] [expr {$rdleft + $w(RD)}] [expr {$vdd + 1.5}]
+set railtop [expr {$vdd + max(1.5, [span metal3 [expr {$amps(M1) + $amps(MB)}]])}]
+rect metal3 $rdleft [expr {$rdtop - 0.25}] [expr {$rdleft + $w(RD)}] $railtop
 head RD $rdleft $rdtop
-rect metal3 $rlleft [expr {$rltop - 0.25}] $rlright [expr {$vdd + 1.5}]
+rect metal3 $rlleft [expr {$rltop - 0.25}] $rlright $railtop
 head RL $rlleft $rltop
-rect metal3 $rdleft $vdd $rlright [expr {$vdd + 1.5}]
+rect metal3 $rdleft $vdd $rlright $railtop
 pin vdd metal3 [expr {$rlleft + 1.0}] [expr {$vdd + 0.75}]
-set vdddrop [expr {$rbdleft + 1.0}]
 head RBD $rbdleft $rbdlow
-stack 3 4 $rbdleft [expr {$rbdlow - 0.25}] [expr {$rbdleft + $w(RBD)}] [expr {$rbdlow + 0.25}]
-rect metal4 $vdddrop [expr {$rbdlow - 0.25}] [expr {$vdddrop + 1.0}] [expr {$vdd + 1.5}]
-stack 3 5 $vdddrop $vdd [expr {$vdddrop + 1.0}] [expr {$vdd + 1.5}]
-rect metal5 $vdddrop $vdd [expr {$vdddrop + 1.0}] [expr {$yc + 0.5}]
+set rbdfoot [expr {$rbdlow + 0.25 - max(0.5, [span metal4 $amps(MB)])}]
+stack 3 4 $rbdleft $rbdfoot $dropright [expr {$rbdlow + 0.25}]
+rect metal4 $dropleft $rbdfoot $dropright $railtop
+stack 3 4 $dropleft $vdd $dropright $railtop
+stack 3 5 $dropleft $vdd [expr {$dropleft + 1.0}] $railtop
+rect metal5 $dropleft $vdd [expr {$dropleft + 1.0}] [expr {$yc + 0.5}]
 
 # g1: M1 gate up to the metal3 run under the caps, CG1 and RG1
 set g1run [expr {$yc - 2.0}]
