@@ -11,39 +11,39 @@ T {MN1: 2 of MN0's 8 fingers,
 T {MP0: PMOS master, 16 fingers of 5u at 25 uA.
 Weak inversion, so the feeders
 saturate at a small V_SD} 870 -490 0 0 0.25 0.25 {}
-T {MP1: 45 fingers, 72 uA} 1470 -490 0 0 0.25 0.25 {}
-T {MR1: copies M1 at 1/16
-(40u ng=16 to 2.5u ng=1).
-I1 = 16 x 72 uA = 1.15 mA} 1470 -230 0 0 0.25 0.25 {}
-T {RB1: R_B x 16 = 2.98 kohm (R_B is 10u x 6.9u).
-l is 16 x 6.9u plus the contact ends,
+T {MP1: 180 fingers of 4.73u, 270 uA} 1470 -490 0 0 0.25 0.25 {}
+T {MR1: copies M1 at 1/4
+(40u ng=16 to 10u ng=4).
+I1 = 4 x 270 uA = 1.08 mA} 1470 -230 0 0 0.25 0.25 {}
+T {RB1: R_B x 4 = 0.81 kohm (R_B is 10u x 7.52u).
+40u wide and 16.6 x 7.52u long, for the contact ends,
 which do not scale. vg1 = I1 R_B + V_GS1} 1470 -50 0 0 0.25 0.25 {}
-T {MP2: 70 fingers, 112 uA} 2170 -490 0 0 0.25 0.25 {}
+T {MP2: 280 fingers, 450 uA} 2170 -490 0 0 0.25 0.25 {}
 T {MC2: copies M4 at its density
-(3.8 mA in 140u), 4.15u
-at 112 uA, so s2 sits at V(S)} 2170 -230 0 0 0.25 0.25 {}
-T {MR2: copies M2 at 1/76
-(190u ng=76 to 2.5u ng=1).
-I2 = 76 x 112 uA = 8.5 mA} 2170 70 0 0 0.25 0.25 {}
+(4.0 mA in 155u), 16.6u
+at 450 uA, so s2 sits at V(S)} 2170 -230 0 0 0.25 0.25 {}
+T {MR2: copies M2 at 1/19.5
+(195u ng=78 to 10u ng=4).
+I2 = 19.5 x 450 uA = 8.8 mA} 2170 70 0 0 0.25 0.25 {}
 T {C2: 3.8 pF keeps replica
 noise off M2's gate} 1670 -130 0 0 0.25 0.25 {}
-T {MP3: 97 fingers, 155 uA} 2870 -490 0 0 0.25 0.25 {}
+T {MP3: 388 fingers, 620 uA} 2870 -490 0 0 0.25 0.25 {}
 T {MC3: copies M4 at its density,
-5.75u at 155 uA} 2870 -230 0 0 0.25 0.25 {}
-T {MR3: copies M3 at 1/11
-(33u ng=11 to 3u ng=1).
-I3 = 11 x 155 uA = 1.7 mA. Same 3u
+23u at 620 uA} 2870 -230 0 0 0.25 0.25 {}
+T {MR3: copies M3 at 1/2.5
+(30u ng=10 to 12u ng=4).
+I3 = 2.5 x 620 uA = 1.55 mA. Same 3u
 finger as M3, because a 1.5u finger
 carries 12 % less current per um} 2870 70 0 0 0.25 0.25 {}
 T {C3: 3.8 pF keeps replica
 noise off M3's gate} 2370 -130 0 0 0.25 0.25 {}
-T {MP4: 16 fingers, 26 uA into sense} 3670 -490 0 0 0.25 0.25 {}
-T {MC4: copies M4, 0.95u at 26 uA,
+T {MP4: 64 fingers, 102 uA into sense} 3670 -490 0 0 0.25 0.25 {}
+T {MC4: copies M4, 3.95u at 102 uA,
 M4's density. V(S) sits
 near the drop on RS} 3670 -230 0 0 0.25 0.25 {}
 T {C4: 0.9 pF makes sense the
 dominant pole of the vb4 loop} 3170 -130 0 0 0.25 0.25 {}
-T {RS: 10.6 kohm, 26 uA x RS = 0.28 V,
+T {RS: 2.65 kohm, 102 uA x RS = 0.27 V,
 so M2 and M4 share the headroom
 at 1.08 V} 3670 -50 0 0 0.25 0.25 {}
 T {MP5: 16 fingers, 25 uA pull-up for vb4,
@@ -56,7 +56,9 @@ so vb4 can come within 0.1 V of vdd
 while MP4 keeps 0.47 V} 4370 -200 0 0 0.25 0.25 {}
 T {Every branch is a mirror output from iref, so the block has no zero-current state and needs no start-up circuit.
 Each replica ratio is set by the replica width and its feeder's finger count (1.6 uA a finger). When a core device is resized,
-scale its replica by the same factor and set the feeder to I_core / ratio / 1.6 uA fingers.} 40 320 0 0 0.3 0.3 {}
+scale its replica by the same factor and set the feeder to I_core / ratio / 1.6 uA fingers.
+The replicas of M1, M2, M3 and M4 are four times the first cut's, and MBR twice, because their mismatch
+spread the NF over the mismatch samples. The bias draws about 2.1 mA with iref.} 40 320 0 0 0.3 0.3 {}
 N 40 -560 4300 -560 {lab=vdd}
 N 40 200 4300 200 {lab=vss}
 N 220 60 300 60 {lab=vss}
@@ -174,8 +176,8 @@ C {lab_pin.sym} 800 -480 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 -320 0 0 {name=l8 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -480 0 0 {name=MP1
 l=0.5u
-w=225u
-ng=45
+w=851.4u
+ng=180
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -183,16 +185,16 @@ C {lab_pin.sym} 1400 -480 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 -480 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -220 0 0 {name=MR1
 l=0.13u
-w=2.5u
-ng=1
+w=10u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1400 -220 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 -320 0 0 {name=l12 sig_type=std_logic lab=vg1}
 C {sg13g2_pr/rppd.sym} 1320 60 0 0 {name=RB1
-w=10u
-l=114.4u
+w=40u
+l=124.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -201,8 +203,8 @@ m=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l13 sig_type=std_logic lab=source1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -480 0 0 {name=MP2
 l=0.5u
-w=350u
-ng=70
+w=1400u
+ng=280
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -210,8 +212,8 @@ C {lab_pin.sym} 2100 -480 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 -480 0 0 {name=l15 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -220 0 0 {name=MC2
 l=0.13u
-w=4.15u
-ng=1
+w=16.6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -219,8 +221,8 @@ C {lab_pin.sym} 2100 -220 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1940 -220 0 0 {name=l17 sig_type=std_logic lab=vb4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 60 0 0 {name=MR2
 l=0.13u
-w=2.5u
-ng=1
+w=10u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -237,8 +239,8 @@ spiceprefix=X}
 C {lab_pin.sym} 1860 -200 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MP3
 l=0.5u
-w=485u
-ng=97
+w=1940u
+ng=388
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -246,8 +248,8 @@ C {lab_pin.sym} 2800 -480 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2640 -480 0 0 {name=l24 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -220 0 0 {name=MC3
 l=0.13u
-w=5.75u
-ng=1
+w=23u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -255,8 +257,8 @@ C {lab_pin.sym} 2800 -220 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2640 -220 0 0 {name=l26 sig_type=std_logic lab=vb4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 60 0 0 {name=MR3
 l=0.13u
-w=3u
-ng=1
+w=12u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -273,8 +275,8 @@ spiceprefix=X}
 C {lab_pin.sym} 2560 -200 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -480 0 0 {name=MP4
 l=0.5u
-w=80u
-ng=16
+w=320u
+ng=64
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -282,8 +284,8 @@ C {lab_pin.sym} 3600 -480 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3440 -480 0 0 {name=l33 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -220 0 0 {name=MC4
 l=0.13u
-w=0.948u
-ng=1
+w=3.945u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -298,7 +300,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 3360 -200 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 3520 60 0 0 {name=RS
-w=2u
+w=8u
 l=82u
 model=rppd
 body=vss
@@ -325,9 +327,9 @@ spiceprefix=X}
 C {lab_pin.sym} 4300 -220 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4220 -310 0 1 {name=l42 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 4140 -220 0 0 {name=l43 sig_type=std_logic lab=sense}
-T {MBR: copies the bleed MB at 1/24, two 5u fingers,
-with RBR at 24 x RBD (0.5u wide, same length).
-MNB sinks 250 uA, so I_bleed = 6.0 mA
+T {MBR: copies the bleed MB at 1/12, four 5u fingers,
+with RBR at 12 x RBD (1u wide, same length).
+MNB sinks 500 uA, so I_bleed = 6.0 mA
 (6.4 mA in the core, whose V_SD is larger)} 4870 -490 0 0 0.25 0.25 {}
 T {MNF: follower from dbb to vbb, wide and in weak
 inversion so that its small V_GS keeps MBR saturated.
@@ -356,8 +358,8 @@ C {lab_pin.sym} 5220 30 0 1 {name=l58 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 5220 90 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -220 0 0 {name=MBR
 l=0.13u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -366,7 +368,7 @@ C {lab_pin.sym} 4880 -220 0 0 {name=l45 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 4920 -220 0 1 {name=l46 sig_type=std_logic lab=sbr}
 C {lab_pin.sym} 4920 -250 0 1 {name=l47 sig_type=std_logic lab=sbr}
 C {sg13g2_pr/rppd.sym} 4920 -330 0 0 {name=RBR
-w=0.5u
+w=1u
 l=1.4u
 model=rppd
 body=vss
@@ -377,8 +379,8 @@ C {lab_pin.sym} 4920 -360 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4920 -300 0 1 {name=l49 sig_type=std_logic lab=sbr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 60 0 0 {name=MNB
 l=2u
-w=20u
-ng=20
+w=40u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}

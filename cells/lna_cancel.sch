@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {C_c2 5.4 pF, over 10 C_in2
-(k2 about 0.94 at 5.5 GHz)} 20 40 0 0 0.3 0.3 {}
+(k2 about 0.93 at 5.5 GHz)} 20 40 0 0 0.3 0.3 {}
 T {R_g2 5.2 kOhm, at least 5 kOhm
 so that it does not load x} 400 -260 0 0 0.3 0.3 {}
-T {M2 8.5 mA, gm/ID about 7.8} 780 -10 0 0 0.3 0.3 {}
+T {M2 8.9 mA, gm/ID about 7.5} 780 -10 0 0 0.3 0.3 {}
 N 120 160 620 160 {lab=vss}
 N 130 -100 200 -100 {lab=x}
 N 360 -190 360 -160 {lab=vb2}
@@ -45,8 +45,8 @@ C {lab_pin.sym} 290 -190 0 0 {name=l3 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 480 0 0 1 {name=l4 sig_type=std_logic lab=g2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2
 l=0.13u
-w=190u
-ng=76
+w=195u
+ng=78
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}

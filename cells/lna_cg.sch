@@ -4,11 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {M1 common gate, 40u at 1.15 mA: a third of the
+T {M1 common gate, 40u at 1.08 mA: a third of the
 first cut's width, so C_gd on y drops with it} 820 -40 0 0 0.3 0.3 {}
-T {R_d 290 ohm, V(y) about 0.87 V} 820 -200 0 0 0.3 0.3 {}
-T {R_B 186 ohm, V(x) about 0.21 V,
-keeps vg1 low enough at slow_cold} 820 130 0 0 0.3 0.3 {}
+T {R_d 346 ohm, V(y) about 0.83 V.
+Longer R_d with one finger less on M3
+keeps the cancelling and lowers R_d's noise} 820 -200 0 0 0.3 0.3 {}
+T {R_B 202 ohm, V(x) about 0.22 V.
+As long as vg1 stays in its window at
+slow_cold with I1 5 % below the first cut's} 820 130 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
 T {bypass 3 pF,
 10 ohm at 5.5 GHz} 140 110 0 0 0.3 0.3 {}
@@ -46,7 +49,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 -170 0 0 {name=RD
 w=5u
-l=5.3u
+l=6.39u
 model=rppd
 body=vss
 spiceprefix=X
@@ -54,7 +57,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RB
 w=10u
-l=6.9u
+l=7.52u
 model=rppd
 body=vss
 spiceprefix=X

@@ -6,8 +6,10 @@ S {}
 E {}
 T {R_L 98 ohm, 10u wide to keep its
 capacitance off rfout. I_L R_L about 0.39 V} 1000 -290 0 0 0.3 0.3 {}
-T {M4 cascode at 3.9 mA, holds s at low
-impedance so Cgd2 is not multiplied at x} 1000 -70 0 0 0.3 0.3 {}
+T {M4 cascode at 4.0 mA, holds s at low
+impedance so Cgd2 is not multiplied at x.
+Wider than the current needs, which lowers
+the Miller part of Cgd2 and M4's noise} 1000 -70 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
 T {bypass 3 pF,
 10 ohm at 5.5 GHz} 140 20 0 0 0.3 0.3 {}
@@ -18,10 +20,11 @@ T {RBD 36 ohm degeneration, keeps the
 bleed's noise near that of a resistor.
 MB's well is tied to its source} 1380 -20 0 0 0.3 0.3 {}
 T {gate bypassed to vdd} 1000 200 0 0 0.3 0.3 {}
-T {M3 1.7 mA,
+T {M3 1.6 mA,
 sized with R_d for the cancelling} 780 330 0 0 0.3 0.3 {}
-T {C_c3 0.94 pF, over 10 C_in3
-(k3 about 0.94 at 5.5 GHz)} 20 380 0 0 0.3 0.3 {}
+T {C_c3 0.78 pF, over 10 C_in3.
+Its bottom plate loads y, so it is
+no larger than the cancelling needs} 20 380 0 0 0.3 0.3 {}
 T {R_g3 5.2 kOhm, at least 5 kOhm} 380 380 0 0 0.3 0.3 {}
 N 120 -340 620 -340 {lab=vdd}
 N 120 500 620 500 {lab=vss}
@@ -69,8 +72,8 @@ m=1}
 C {lab_pin.sym} 740 -60 0 1 {name=l3 sig_type=std_logic lab=rfout}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4
 l=0.13u
-w=140u
-ng=56
+w=155u
+ng=62
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -135,16 +138,16 @@ C {lab_pin.sym} 1100 160 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {ipin.sym} -200 -130 0 0 {name=p8 lab=vbb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M3
 l=0.13u
-w=33u
-ng=11
+w=30u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 700 340 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 230 0 0 {name=CC3
 model=cap_cmim
-w=25u
-l=25u
+w=22.8u
+l=22.8u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 130 200 0 0 {name=l10 sig_type=std_logic lab=y}

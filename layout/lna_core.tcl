@@ -3,17 +3,17 @@
 # sizes from the schematics: w and l in um, n fingers for a MOS
 set sizes {
     M1  nmos    40   0.13  16
-    M2  nmos   190   0.13  76
-    M3  nmos    33   0.13  11
-    M4  nmos   140   0.13  56
+    M2  nmos   195   0.13  78
+    M3  nmos    30   0.13  10
+    M4  nmos   155   0.13  62
     MB  pmos   240   0.13  48
     CG1 cmim   45   45    1
     CC2 cmim    60   60    1
-    CC3 cmim   25   25    1
+    CC3 cmim   22.8 22.8  1
     CG4 cmim   45   45    1
     CGB cmim   45   45    1
-    RD  rppd     5   5.3   1
-    RB  rppd    10   6.9   1
+    RD  rppd     5   6.39  1
+    RB  rppd    10   7.52  1
     RL  rppd    10   3.5   1
     RBD rppd    12   1.4   1
     RG1 rppd    0.5 10    1
