@@ -112,8 +112,8 @@ second cut's are in the next table.
      - A sweep of M2's gm/ID and R_L at typical. The best point with S11 under -7 dB is
        4.46 dB, and the design sits at 4.55 dB with 0.7 dB of S11 margin. The row
        nf_typical stays open.
-     - ``make sweep`` (table in ``doc/sweep_r12.md``, now on the second cut's schematic without
-       wire loads, where M2 wider than its 190 um costs the S11 margin that the drawn core
+     - ``make sweep`` (table in ``doc/sweep_r12.md``, now on the third cut's schematic without
+       wire loads, where M2 wider than its 195 um costs the S11 margin that the drawn core
        needs, and a longer R_L costs flatness and M4's margin at fast_hot) and the split
        bench's ``share_*`` figures at typical.
 
@@ -125,7 +125,9 @@ the specification's ranges and with capacitance added at rfin. The findings L1 t
 carried into the design follow. The change of the bleed from a resistor to a PMOS current source
 was then read by a reviewer who had no part in it, working from the plan and a scratch deck, and
 its findings are P1 to P6. Figures are runs of the project's benches through ``signoff sim`` on
-the extracted core with lna_bias as its schematic, unless a row says schematic. The margins
+the extracted core with lna_bias as its schematic, unless a row says schematic. They are the
+second cut's (commit 7304e02). The third cut, in the next table, moved them, and its figures are
+in the README's results table. The margins
 V_DS - V_DSAT take V_DSAT from each device's replica in lna_bias, because the extracted core
 keeps no device names.
 
@@ -244,3 +246,57 @@ keeps no device names.
      - The bias block grows past its 0.5 mA budget.
      - Accepted at about 0.8 mA. The power row is met with 14.7 mW at typical against 20 mW.
      - tran bench ``power_mw``.
+
+Review of the drawn core
+------------------------
+
+The second cut's layout was read again for its wiring capacitance and for the DC current that
+each wire carries, against the kit's average DC current-density limits in its technology LEF
+(``libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``: 1 mA per um on Metal1, 2 mA per um on Metal2
+to Metal5, 15 mA per um on TopMetal1, 0.4 mA per cut on Via1 to Via4 and 1.4 mA on TopVia1).
+The third cut then retuned the sizes against the new layout (see the design failures). Figures
+are from the extracted core at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - major
+     - The s band, one metal3 run 0.565 um wide, carried 10.2 mA between MB and M3, nine times
+       the kit's limit. The vss, vdd, rfout and sb runs were also over it.
+     - The layout script computes every DC path from a current per finger times the finger
+       count, with 20 % over the typical current. s runs on a TopMetal1 strap fed by via
+       stacks, vss on a metal5 strap that widens towards a 6.8 um spine, and the vdd rail is
+       4.44 um. This cost 0.03 dB of NF at slow, and s now carries 45 fF of wiring.
+     - The layout script stops the build when a contact column has fewer via cuts than its
+       current needs. No check reads the currents back from the extracted layout.
+   * - D2
+     - major
+     - The metal1 of neighbouring source and drain contact columns ran side by side down every
+       finger, and was most of the 119 fF of wiring on s (40 fF to MB's source, 22 fF to
+       rfout) and of the coupling of y to rfin.
+     - The contacts of each column are cut back to a span beside its own band. s fell to
+       25 fF before D1, and NF at slow from 5.55 to 5.48 dB.
+     - ``make layout-caps``, and the noise and ac benches at slow.
+   * - D3
+     - minor
+     - A cut-back column carries part of its current along the salicided diffusion, which
+       adds source and drain resistance. Magic extracts capacitance only, so no bench sees it.
+     - Contacts are cut hard only on drains and on both sides of M4 and MB, and M2 and M3
+       keep five of seven source contacts. The added resistance was neither computed from the
+       kit's sheet resistance nor simulated.
+     - Nothing runs it.
+   * - D4
+     - minor
+     - The small replicas in lna_bias spread NF over the mismatch samples: the third-worst
+       sample stood 0.073 dB above the mean.
+     - MR1, MR2, MR3 and MC4 are four times wider at four times their currents, and MBR twice,
+       which brings it to 0.051 dB. The bias now draws about 2.1 mA with iref, and the power
+       row is met with 16.4 mW at typical.
+     - The mismatch row, and the tran bench's ``power_mw``.

@@ -188,3 +188,64 @@ had only 0.175 V of V_SD against 0.29 V of V_DSAT at typical. Its loop gain stay
 bleed followed its replica poorly. MNF is now 20 um in weak inversion with RF at 50 um, which
 lowers dbb by about 0.2 V. MBR keeps 0.06 V above V_DSAT at typical and 0.016 V at fast, and
 the vbb loop has at least 107 degrees of phase margin at every corner.
+
+## NF at slow and the mismatch yield, fourth attempt
+
+The mismatch row wants NF at most 5.3 dB in 38 of 40 samples at slow. The second cut's drawn
+core gave 5.55 dB at slow and no sample under the threshold. Three changes were made, and every
+figure below is from `signoff sim` of the ac, noise and mc benches on the extracted core, with
+lna_bias as its schematic.
+
+1. Wiring inside the transistor cells. Most of the capacitance of s was the metal1 of
+   neighbouring source and drain contact columns, which ran side by side down every finger. The
+   contacts of each column were cut back to a span beside its own band. s fell from 119 to
+   25 fF, y from 17.6 to 13.1 fF and rfout from 30.5 to 9.0 fF, and at slow NF went from 5.55
+   to 5.48 dB and the least gain rose by 0.32 dB.
+2. Sizes retuned together. A random search ran on copies of the extracted netlist, with
+   fingers added to or taken from M2, M3, M4 and MB in the netlist and the resistors and bias
+   replicas edited to match. It moved M2, M4 with its replica MC4, the bleed, R_L, M1, R_B with
+   I1, R_d with M3, and CC3, over about 200 points at typical, slow, slow_cold and fast_hot. A
+   point was scored on NF at slow, with S11 at most -7.12 dB, every device at least 0.05 V
+   above V_DSAT, and flatness and gain at typical held at 0.975 dB and 12.08 dB. The chosen
+   point: M2 195 um (from 190), M4 155 um (from 140), M3 30 um (from 33) with R_d 346 ohm
+   (from 290), R_B 202 ohm (from 186) with I1 5 % lower so that vg1 stays in its window at
+   slow_cold, and CC3 0.78 pF (from 0.94 pF), whose bottom plate loads y. The search scripts
+   were scratch work and are not committed.
+3. Replicas four times wider. In the mismatch run the third-worst sample stood 0.073 dB above
+   the mean NF, and NF followed V(rfin) and V(y), that is I1. With MR1, MR2, MR3 and MC4 four
+   times wider at four times their feeder currents, and MBR twice, it stands 0.051 dB above.
+   A larger iref mirror (MN0, MN1 and MNB at L = 4 um) and a wider MR1 alone changed nothing.
+
+The layout was then brought to the kit's DC current-density limits (see the design review),
+which put s on a TopMetal1 strap and cost 0.03 dB of NF at slow.
+
+`signoff run signoff/lna.toml --only spec` on the result gives NF 5.31 dB at slow (from 5.55),
+5.13 dB at fast_hot (from 5.37) and 4.55 dB at typical (from 4.78). The mismatch row passes
+13 of 40 samples (NF 5.24 to 5.39 dB, mean 5.31 dB). Gain at typical is 12.20 dB, so that row
+is met there now, and 11.12 dB at slow. S11 keeps 0.12 dB at fast_hot (-7.12 dB, from -7.44).
+
+Tried on copies of the extracted netlist at slow and dropped:
+
+- A capacitor from Y to X, to cancel input capacitance. v(Y)/v(X) is only 2.0 with 46 degrees
+  of lag at 6 GHz, so the capacitor took conductance off the input. With 30 fF S11 went from
+  -7.56 to -7.29 dB and gain fell by 0.3 dB.
+- A cascode on M1 to take its drain capacitance off y. NF rose by 0.16 to 0.40 dB for cascodes
+  of 10 to 40 um before any retuning, and it was not pursued.
+- CC2 at half its area. S11 gained 0.6 dB and NF lost 0.1 dB, and spending the S11 on a wider
+  M2 came out 0.03 dB better than widening M2 alone.
+- The bottom plate of CC2 or CC3 on the other side of its coupler. No change.
+- MB twice as wide with 1.5 times its degeneration. NF unchanged, S11 0.16 dB better, gain
+  0.25 dB lower and flatness 0.05 dB worse.
+- CG1 and CG4 at 5.4 pF. NF 0.004 dB lower, but vb4 then settled too slowly at slow_cold for
+  the tran bench's gain window, because MP5 charges CG4 with 25 uA. Reverted.
+- R_g2 and R_g3 doubled. NF 0.014 dB lower on the netlist, not drawn, because gate feed
+  resistors of that length do not fit the layout's feed rows.
+
+What is left is not a size. At slow the schematic's F - 1 splits into M2 0.68, R_B 0.28, the
+bleed 0.24, R_L 0.24, R_d 0.23, M4 0.13 and M3 0.12 (noise split bench), and the drawn core adds
+0.41 dB, of which the bottom plates of the two couplers (57 fF at g2 and 9 fF at g3) are
+0.21 dB (a run with those capacitors deleted from the netlist). Every size move that is left
+trades NF at slow against S11 at fast_hot at about 0.3 dB of NF for 1 dB of S11, and S11 has
+0.12 dB left. R_B, the best trade at 0.6 dB for 1 dB, is held by vg1's window at slow_cold. The
+yield needs a mean NF near 5.24 dB, and the best point that keeps every met row met gives
+5.31 dB. The rows nf, nf_typical and mismatch_yield stay open with these figures.

@@ -9,17 +9,17 @@ From `signoff sim signoff/lna.toml model --corner typical` (extracted core).
 
 | Figure | Value |
 |---|---|
-| a1_db | 12.49 |
-| a1_phase_deg | 111.9 |
-| h_in_db | -6.731 |
-| nf_db | 4.638 |
-| a1_fit_db | 12.47 |
-| a3 | 67.72 |
-| model_p1db_dbm | -10.99 |
+| a1_db | 12.68 |
+| a1_phase_deg | 112.7 |
+| h_in_db | -6.608 |
+| nf_db | 4.411 |
+| a1_fit_db | 12.66 |
+| a3 | 67.2 |
+| model_p1db_dbm | -10.98 |
 | validation_dbm | -13.87 |
-| transistor_gain_db | 11.95 |
-| model_gain_db | 11.99 |
-| gain_error_db | 0.03914 |
+| transistor_gain_db | 12.15 |
+| model_gain_db | 12.18 |
+| gain_error_db | 0.03052 |
 
 ## Compression
 
@@ -27,23 +27,23 @@ Transistor gains are taken over 100 to 102 ns, the model bench's window, and aga
 
 | Input (dBm) | Model gain (dB) | Transistor gain (dB) | Transistor gain, later window (dB) | Model less transistor (dB) |
 |---|---|---|---|---|
-| -30 | 12.48 | 12.46 | 12.46 | 0.02 |
-| -24 | 12.44 | 12.42 | 12.42 | 0.02 |
-| -20 | 12.37 | 12.35 | 12.35 | 0.02 |
-| -17 | 12.25 | 12.22 | 12.22 | 0.03 |
-| -14 | 12.00 | 11.97 | 11.96 | 0.04 |
-| -12 | 11.71 | 11.66 | 11.65 | 0.05 |
-| -10 | 11.22 | 11.17 | 11.16 | 0.04 |
-| -8 | 10.37 | 10.40 | 10.39 | -0.03 |
-| -6 | 8.84 | 9.26 | 9.24 | -0.42 |
+| -30 | 12.67 | 12.65 | 12.65 | 0.02 |
+| -24 | 12.63 | 12.62 | 12.62 | 0.02 |
+| -20 | 12.56 | 12.54 | 12.54 | 0.02 |
+| -17 | 12.44 | 12.42 | 12.42 | 0.02 |
+| -14 | 12.20 | 12.17 | 12.17 | 0.03 |
+| -12 | 11.90 | 11.87 | 11.86 | 0.03 |
+| -10 | 11.41 | 11.37 | 11.37 | 0.04 |
+| -8 | 10.57 | 10.57 | 10.57 | -0.01 |
+| -6 | 9.04 | 9.40 | 9.39 | -0.36 |
 
 ## Compression and intercept points
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Input 1 dB compression point (dBm) | -10.98 | -11.17 |
-| IIP3, upper product (dBm) | -1.38 | -1.18 |
-| IIP3, lower product (dBm) | -1.39 | |
+| Input 1 dB compression point (dBm) | -10.97 | -11.14 |
+| IIP3, upper product (dBm) | -1.37 | -1.08 |
+| IIP3, lower product (dBm) | -1.38 | |
 
 The model's two tones are -30 dBm each at 5.4 and 5.5 GHz, as in the iip3 bench, and its compression points are read off its own curve, against its gain at the lowest level. The transistors' 1 dB point is interpolated between the single tones against the gain at the lowest of them.
 
@@ -51,8 +51,8 @@ The model's two tones are -30 dBm each at 5.4 and 5.5 GHz, as in the iip3 bench,
 
 | Run | Result |
 |---|---|
-| `signoff sim signoff/lna.toml model --corner typical --out build/model/records/bench` | passed, gain_error_db = 0.03914 |
-| `signoff sim signoff/lna.toml iip3 --corner typical --out build/model/records/iip3` | passed, iip3_dbm = -1.179 (extracted core) |
+| `signoff sim signoff/lna.toml model --corner typical --out build/model/records/bench` | passed, gain_error_db = 0.03052 |
+| `signoff sim signoff/lna.toml iip3 --corner typical --out build/model/records/iip3` | passed, iip3_dbm = -1.081 (extracted core) |
 | ngspice on build/model/records/transistor/tone_70.sp (-30 dBm, extracted core) | passed |
 | ngspice on build/model/records/transistor/tone_76.sp (-24 dBm, extracted core) | passed |
 | ngspice on build/model/records/transistor/tone_80.sp (-20 dBm, extracted core) | passed |
