@@ -249,3 +249,13 @@ trades NF at slow against S11 at fast_hot at about 0.3 dB of NF for 1 dB of S11,
 0.12 dB left. R_B, the best trade at 0.6 dB for 1 dB, is held by vg1's window at slow_cold. The
 yield needs a mean NF near 5.24 dB, and the best point that keeps every met row met gives
 5.31 dB. The rows nf, nf_typical and mismatch_yield stay open with these figures.
+
+## tran bench over its time limit in CI
+
+The first CI run of the third cut stopped the tran bench at typical after its 10 minutes, so the
+rows function, function_typical and power had no figure. Run alone, the bench took 9.0 minutes
+on the third cut's extracted core against 6.5 minutes on the second cut's, and CI runs eight
+benches at once. The output points are the same (3 ps over 525 ns), so the time goes into more
+internal steps or a larger netlist. Which of the changes (the via stacks of the current-density
+sizing, or the wider replicas) costs the time was not measured. The bench's limit in
+signoff/lna.toml is now 20 minutes.
