@@ -414,7 +414,6 @@ taper metal3 [expr {$xb + $hb}] $rbdright 0 -1 0 $outside 4
 stack 1 3 [expr {$xb - 2.0}] [expr {$tapb - 0.15}] [expr {$xb + 2.0}] [expr {$tapb + 0.15}]
 
 # rfout: M4 drains and RL
-lower [expr {$x4 - $h4}] $rlright 0
 taper metal3 [expr {$x4 - $h4}] $m4right 0 -1 0 $amps(M4)
 lower $m4right $rlright 0 [span metal3 $amps(M4)]
 set rltop [res RL $rlleft -0.61]
