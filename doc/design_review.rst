@@ -255,7 +255,7 @@ each wire carries, against the kit's average DC current-density limits in its te
 (``libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``: 1 mA per um on Metal1, 2 mA per um on Metal2
 to Metal5, 15 mA per um on TopMetal1, 0.4 mA per cut on Via1 to Via4 and 1.4 mA on TopVia1).
 The third cut then retuned the sizes against the new layout (see the design failures). Figures
-are from the extracted core at slow.
+are from the noise and ac benches at slow through ``signoff sim``, on the extracted core.
 
 .. list-table::
    :header-rows: 1
