@@ -49,7 +49,9 @@ def signoff_files():
 def run(deck, label):
     """Run one deck in its own folder and return its log, which is kept beside it."""
     folder = deck.parent
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    # ngspice may echo stray bytes of a bad line (seen: 0xbc from a garbled deck), so the log is
+    # read with those replaced, and the run is still judged by its exit code and error lines
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, errors="replace")
     log = done.stdout + done.stderr
     deck.with_suffix(".log").write_text(log)
     first = ERROR.search(log)

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import os
 import pathlib
 import re
 import sys
@@ -119,6 +120,20 @@ def test_validation_on_a_fitted_level_fails(bench, monkeypatch, capsys):
 
 def test_failed_testbench_fails_the_bench(bench, monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(bench, "MODEL", tmp_path / "no_model.sv")
+    status, figures = run(bench, monkeypatch, capsys, "model_cubic.spice")
+    assert status != 0
+    assert "gain_error_db" not in figures
+
+
+@pytest.mark.parametrize("exit_code", [0, 1])
+def test_stray_bytes_in_the_log_fail_cleanly(bench, monkeypatch, capsys, tmp_path, exit_code):
+    # ngspice has echoed stray bytes (0xbc 0x7f) for a garbled line; a stand-in ngspice prints them
+    # with no figures, and the bench must fail with its own message, not a decoding crash
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text(f"#!/bin/sh\nprintf 'What is this?\\n\\274\\177\\n'\nexit {exit_code}\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}:{os.environ['PATH']}")
     status, figures = run(bench, monkeypatch, capsys, "model_cubic.spice")
     assert status != 0
     assert "gain_error_db" not in figures

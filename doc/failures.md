@@ -259,3 +259,13 @@ benches at once. The output points are the same (3 ps over 525 ns), so the time 
 internal steps or a larger netlist. Which of the changes (the via stacks of the current-density
 sizing, or the wider replicas) costs the time was not measured. The bench's limit in
 signoff/lna.toml is now 20 minutes.
+
+## Model bench crashed on stray bytes from ngspice
+
+A CI run on 41bd5cf failed in pytest: for the test case model_garbled.spice, ngspice echoed two
+stray bytes (0xbc 0x7f) after its "What is this?" message, and the bench's run helper decoded
+the log as strict UTF-8, so it raised a decoding error instead of its own failure. The same
+case had passed in the earlier runs, so the bytes differ from run to run. The helper in
+benches/ngspice_tools.py now reads the log with undecodable bytes replaced and still judges
+the run by its exit code and error lines. tests/test_model.py has a stand-in ngspice that
+prints those bytes, with exit code 0 and 1; both cases failed on the old helper and pass now.
