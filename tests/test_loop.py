@@ -1,12 +1,12 @@
-import importlib.util
 import math
 import pathlib
 import re
 
 import pytest
 
+from conftest import command_bench
+
 CASES = pathlib.Path(__file__).parent / "cases"
-BENCH = pathlib.Path(__file__).parents[1] / "benches" / "loop.py"
 
 # the loops of loop_stages.spice: poles from 10 kOhm with 15.9155 nF (1 kHz) and 159.155 pF (100 kHz)
 TWO_POLE = ("two", "xa1")
@@ -31,15 +31,7 @@ def three_equal_poles(gain, pole_hz):
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    spec = importlib.util.spec_from_file_location("loop_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    monkeypatch.setattr(module, "TOP", "")
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return module
+    return command_bench("loop", tmp_path, monkeypatch)
 
 
 def run(bench, monkeypatch, capsys, netlist, loops):

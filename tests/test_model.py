@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import pathlib
@@ -7,21 +6,15 @@ import sys
 
 import pytest
 
+from conftest import command_bench
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    monkeypatch.setattr(module, "TOP", "")
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return module
+    return command_bench("model", tmp_path, monkeypatch)
 
 
 def run(bench, monkeypatch, capsys, netlist):
