@@ -121,7 +121,8 @@ def test_failed_testbench_fails_the_bench(bench, monkeypatch, capsys, tmp_path):
 @pytest.mark.parametrize("exit_code", [0, 1])
 def test_stray_bytes_in_the_log_fail_cleanly(bench, monkeypatch, capsys, tmp_path, exit_code):
     # ngspice has echoed stray bytes (0xbc 0x7f) for a garbled line; a stand-in ngspice prints them
-    # with no figures, and the bench must fail with its own message, not a decoding crash
+    # with no figures; the bench must return a failure and print no gain error, where it had
+    # raised a decoding error
     stand_in = tmp_path / "bin" / "ngspice"
     stand_in.parent.mkdir()
     stand_in.write_text(f"#!/bin/sh\nprintf 'What is this?\\n\\274\\177\\n'\nexit {exit_code}\n")
