@@ -34,7 +34,9 @@ M2 senses X and M3 senses Y. The noise of M1 cancels when gm3 R_d matches
 k2 gm2 (R_s || R_B), where k2 is the coupler ratio at M2's gate, and the sizes were then
 tuned by simulation with the phase of both paths at 6 GHz in view. The cascode M4 keeps
 M2's C_gd from being multiplied at the input. The PMOS MB feeds about 6.4 mA of M2's and M3's
-current into S, so that R_L carries only about 4.0 mA and M4 keeps its V_DS at 1.08 V. MB is a
+current into S, so that R_L carries only about 4.0 mA and M4 keeps its V_DS at 1.08 V (6.45 and
+4.02 mA at typical, from the operating point of the noise split bench,
+`signoff sim tools/design.toml split --schematic`, on the schematic). MB is a
 current source with a 38 ohm rppd in its source, so it takes little of the signal current at S,
 which the resistor bleed of the first cut did (a quarter of it).
 
@@ -46,6 +48,9 @@ three kinds of local loop, and the loop bench shows each one stable: the loop th
 MC3), and the follower MNF that drives the bleed's gate from its replica.
 
 ## Ports
+
+The DC levels are the operating point that the ac bench prints in run lna, on the extracted core
+(the datasheet's port table, which also gives them over the corners).
 
 | Port | Direction | DC level (typical) | Use |
 |---|---|---|---|
@@ -123,8 +128,9 @@ is the bottom plates of the couplers CC2 and CC3, which load M2's and M3's gates
 to vss, extracted by `make layout-caps`), and the rest is wiring on s, y and rfin
 (doc/failures.md). At 1.08 V and 85 C every device
 stays saturated, but the gain and NF rows miss there and the mismatch row passes 13 of its 40
-samples. The bleed keeps R_L's current at 4.0 mA, and its own noise (0.24 of the 2.1 of
-F - 1 at slow, from the noise split bench on the schematic) sets part of the NF miss.
+samples. The bleed keeps R_L's current at 4.0 mA at typical, and its own noise, 0.24 of the
+2.1 of F - 1 at slow, sets part of the NF miss (both from the noise split bench on the
+schematic).
 
 The wires of the core are sized for the kit's average DC current-density limits, from its
 technology LEF, with 20 % over the typical currents (doc/design_review.rst, D1). The layout
