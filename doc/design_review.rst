@@ -289,9 +289,21 @@ are from the noise and ac benches at slow through ``signoff sim``, on the extrac
      - A cut-back column carries part of its current along the salicided diffusion, which
        adds source and drain resistance. Magic extracts capacitance only, so no bench sees it.
      - Contacts are cut hard only on drains and on both sides of M4 and MB, and M2 and M3
-       keep five of seven source contacts. The added resistance was neither computed from the
-       kit's sheet resistance nor simulated.
-     - Nothing runs it.
+       keep five of seven source contacts. Estimated per finger terminal as
+       R_sh d^3 / (3 w_d f^2), with d the uncontacted length, f the finger width and w_d half a
+       shared column (0.19 um): 8.8 ohm on M1's drain and M2's drain, 1.4 ohm on M2's source,
+       9.4 and 2.1 ohm on M3's drain and source, 9.7 ohm on each side of M4 and 12.6 ohm on
+       each side of MB, or 0.1 to 0.9 ohm for a whole device (M3's drain the most). R_sh
+       is taken as rsil's 7 ohm/sq, because the kit's MOS models carry no diffusion sheet
+       resistance (rsh = 0) and its process specification could not be read here. With these
+       resistors on a copy of the extracted core, NF rises by 0.018 dB and gain falls by
+       0.057 dB at slow (5.331 and 11.058 dB), and by 0.017 and 0.061 dB at typical (4.571
+       and 12.135 dB). At ten times R_sh the cost at slow is 0.19 dB of NF and 0.58 dB of
+       gain. Accepted: the cut saves more NF than this (D2). The results table does not
+       include it.
+     - ``signoff sim`` of the ac and noise benches at slow and typical, ``--schematic`` on a
+       copy of the extracted core with a resistor added at each finger's terminals. The short
+       script that adds them was scratch work and is not committed.
    * - D4
      - minor
      - The small replicas in lna_bias spread NF over the mismatch samples: the third-worst

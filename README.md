@@ -135,8 +135,11 @@ schematic).
 The wires of the core are sized for the kit's average DC current-density limits, from its
 technology LEF, with 20 % over the typical currents (doc/design_review.rst, D1). The layout
 script computes each width and via count from the device currents. No tool reads the currents
-back from the extracted layout, and the salicided diffusion that the cut-back contact columns
-leave in the current path is not extracted, so neither is simulated.
+back from the extracted layout. The salicided diffusion that the cut-back contact columns
+leave in the current path is not extracted, so the table above leaves it out. Estimated from
+the finger geometry with 7 ohm/sq, and added to a copy of the extracted core, it costs
+0.018 dB of NF and 0.057 dB of gain at slow, and 0.017 dB and 0.061 dB at typical (ac and
+noise benches through `signoff sim`; the sheet resistance is an assumption, doc/design_review.rst, D3).
 
 The crossings of the specification's ranges that CI leaves out are run by `make crossings`
 (table in `doc/crossings.md`, extracted core). Only ss at 1.32 V and -40 C meets every row
