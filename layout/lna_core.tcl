@@ -132,9 +132,9 @@ proc mos {name x y {strap 1}} {
 # the lower band (the whole finger by default). The metal1 of neighbouring
 # columns then no longer runs side by side down the finger, which would otherwise
 # be most of the wiring capacitance of s. The cut is made inside the device cell.
-# A cut column brings part of its current along the salicided diffusion, so we
-# cut hard only where a few tenths of an ohm do not matter: drains, and both
-# sides of M4 and MB. The sources of M2 and M3 lose only the contacts beside the
+# A cut column brings part of its current along the salicided diffusion (at most
+# about 1 ohm a device, estimated in the design review, D3), so we cut hard only
+# where that matters least: drains, and both sides of M4 and MB. The sources of M2 and M3 lose only the contacts beside the
 # drain band, and M1's sources keep all of theirs.
 set inner 0.55
 set outer 1.115
