@@ -2,11 +2,11 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := lna_cg lna_cancel lna_combiner lna_bias
+LEAVES := lna_cg lna_cancel lna_combiner
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists typical test sweep sweep-m1 crossings clean
+.PHONY: all netlists typical test crossings clean
 
 all: netlists
 
@@ -31,21 +31,14 @@ typical: netlists
 	@echo; head -2 build/typical/tran/spec/table.md
 	@for bench in $(TYPICAL_BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md | grep -v 'not measured'; done
 
-# design sweep of M2's gm/ID and R_L, recorded in doc/sweep_r12.md
-sweep: netlists
-	$(PYTHON) tools/sweep_r12.py
-
-# sweep of M1's width, R_d and M3 at typical and slow_cold, recorded in doc/sweep_m1.md
-sweep-m1: netlists
-	$(PYTHON) tools/sweep_m1.py
-
 # ac, noise and tran at the crossings that CI's corners leave out, recorded in doc/crossings.md
 crossings: netlists
 	$(PYTHON) tools/crossings.py
 
 # what CI runs: unit tests of our own measurement code, then the whole sign-off of each
-# configuration
-test: netlists layout kit-rules
+# configuration. The drawn core stays out of it until it is redrawn, so the layout and the
+# kit-rule check are left to their own targets.
+test: netlists
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/lna.toml signoff/lna_core.toml; do \
 		signoff run $$config || status=$$?; done; \
@@ -79,10 +72,10 @@ clean:
 # doc/datasheet.md and the README's results table: the spec check of both configurations, the
 # same benches on the schematics, the pad and curve benches at every corner, then the generator.
 # signoff run and signoff sim exit 1 on a missed row, so only a run that left no report or no
-# values stops here; the generator judges the rest. The schematic runs leave out the model bench
-# (15 minutes), whose row is judged on the model alone.
+# values stops here; the generator judges the rest. The schematic runs leave out the model bench,
+# whose row is judged on the model alone.
 DATASHEET_CORNERS := typical slow slow_cold fast fast_hot
-DATASHEET_SCHEMATIC_BENCHES := ac noise tran sparam mc iip3 loop
+DATASHEET_SCHEMATIC_BENCHES := ac noise tran sparam mc iip3 supply loop
 DATASHEET_JOBS ?= 3
 .PHONY: datasheet
 datasheet: netlists layout model-records

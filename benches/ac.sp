@@ -11,24 +11,24 @@ xdut rfin rfout iref vdd 0 lna
 .control
 if $bias_ok eq 1
 
-  * Headroom of the RF devices. The extracted core has no device names to probe, so each
-  * margin takes V_DSAT from the device's replica in lna_bias, which runs at the same current
-  * density, and MB's source from its replica's.
-  let bias_rfout = v(rfout)
-  let margin_m1 = v(xdut.xcore.y) - v(rfin) - @n.xdut.xbias.xmr1.nsg13_lv_nmos[vdss]
-  let margin_m2 = v(xdut.xcore.s) - @n.xdut.xbias.xmr2.nsg13_lv_nmos[vdss]
-  let margin_m3 = v(xdut.xcore.s) - @n.xdut.xbias.xmr3.nsg13_lv_nmos[vdss]
-  let margin_m4 = v(rfout) - v(xdut.xcore.s) - @n.xdut.xbias.xmc4.nsg13_lv_nmos[vdss]
-  let margin_mb = v(xdut.xbias.sbr) - v(xdut.xcore.s) - abs(@n.xdut.xbias.xmbr.nsg13_lv_pmos[vdss])
-  print bias_rfout margin_m1 margin_m2 margin_m3 margin_m4 margin_mb
+  * headroom of the RF devices, V_DS - V_DSAT, read from the devices of the schematic
+  let m1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[vdss]
+  let m2n = @n.xdut.xcore.xcancel.xm2n.nsg13_lv_nmos[vdss]
+  let m2p = @n.xdut.xcore.xcancel.xm2p.nsg13_lv_pmos[vdss]
+  let m3 = @n.xdut.xcore.xcombiner.xm3.nsg13_lv_nmos[vdss]
+  let margin_m1 = v(xdut.xcore.y) - v(rfin) - m1
+  let margin_m2n = v(rfout) - m2n
+  let margin_m2p = v(vdd) - v(rfout) - abs(m2p)
+  let margin_m3 = v(rfout) - m3
+  print bias_rfout bias_vbp bias_vg1 margin_m1 margin_m2n margin_m2p margin_m3
 
-  * bias block
+  * supply current and the RF devices' currents
   let supply_ma = -1e3*i(vdd)
-  let bias_vbb = v(xdut.vbb)
-  let margin_mp1 = v(vdd) - v(xdut.vg1) - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
-  let margin_mnb = v(xdut.xbias.dbb) - @n.xdut.xbias.xmnb.nsg13_lv_nmos[vdss]
-  let margin_mbr = v(xdut.xbias.sbr) - v(xdut.xbias.dbb) - abs(@n.xdut.xbias.xmbr.nsg13_lv_pmos[vdss])
-  print supply_ma bias_vbb margin_mp1 margin_mnb margin_mbr
+  let i_m1_ma = 1e3*@n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
+  let i_m2n_ma = 1e3*@n.xdut.xcore.xcancel.xm2n.nsg13_lv_nmos[ids]
+  let i_m2p_ma = 1e3*@n.xdut.xcore.xcancel.xm2p.nsg13_lv_pmos[ids]
+  let i_m3_ma = 1e3*@n.xdut.xcore.xcombiner.xm3.nsg13_lv_nmos[ids]
+  print supply_ma i_m1_ma i_m2n_ma i_m2p_ma i_m3_ma
 
   * band, 50 MHz steps
   ac lin 21 5e9 6e9

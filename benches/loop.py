@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gain of the IP's own feedback loops, each broken at one gate, at one signoff corner."""
+"""Loop gain of the IP's own feedback loops, each broken at one terminal of a device or cell, at one signoff corner."""
 
 import math
 import pathlib
@@ -12,12 +12,14 @@ if str(HERE) not in sys.path:
 
 from ngspice_tools import Failed, inline, run, signoff_files  # noqa: E402
 
-# loop name, instance path of the device whose gate is broken
+# loop name, instance path of the device or cell that is broken, and the net of the terminal that moves
+# The rfout loop is broken at the core's vbp input, so that T runs from RG2P through M2P, rfout,
+# RSENSE and the OTA back to vbp with its bypass. The beta-multiplier is left out because it is a
+# positive-feedback loop held below unity gain.
 LOOPS = [
-    ("vb4", "xdut.xbias.xmc4"),
-    ("vb2", "xdut.xbias.xmr2"),
-    ("vb3", "xdut.xbias.xmr3"),
-    ("vbb", "xdut.xbias.xmbr"),
+    ("rfout", "xdut.xcore", "vbp"),
+    ("vb2", "xdut.xbias.xmr2", "vb2"),
+    ("vb3", "xdut.xbias.xmr3", "vb3"),
 ]
 
 # ac bench fixture, RF source quiet
@@ -49,8 +51,8 @@ def instance(line):
     return words[0], words[1:end - 1], words[end - 1]
 
 
-def break_gate(text, name, path):
-    """The deck with the device's gate moved onto its own net between the injection sources, and the probes."""
+def break_net(text, name, path, net):
+    """The deck with the instance's terminal on net moved onto its own net between the injection sources, and the probes."""
     lines = re.sub(r"\n\+", " ", text).split("\n")
     bodies, inside, control = {"": []}, "", False
     for index, line in enumerate(lines):
@@ -76,8 +78,9 @@ def break_gate(text, name, path):
         device, nodes, model = instance(lines[found[0]])
         if depth < len(steps) - 1:
             scope = model.lower()
-    if len(nodes) < 2:
-        raise Failed(f"loop {name}: {device} has no gate node")
+    terminals = [index for index, node in enumerate(nodes) if node.lower() == net.lower()]
+    if len(terminals) != 1:
+        raise Failed(f"loop {name}: {device} has {len(terminals)} terminals on net {net}, so the break is not defined")
 
     # the break goes into the definition, so it must have one instance
     if scope:
@@ -85,15 +88,15 @@ def break_gate(text, name, path):
         if copies != 1:
             raise Failed(f"loop {name}: .subckt {scope} is used {copies} times, so the break would not be alone")
 
-    # The gate stays on its driving net through a 0 V source, which keeps the DC point and the gate's load.
+    # The terminal stays on its net through a 0 V source, which keeps the DC point and the terminal's load.
     # A port takes its parent's net name inside a subcircuit, so the return is probed on a net of its own.
-    injected, returned = f"loop_{name}_gate", f"loop_{name}_return"
+    injected, returned = f"loop_{name}_inject", f"loop_{name}_return"
     words = lines[found[0]].split()
-    gate, words[2] = words[2], injected
+    words[1 + terminals[0]] = injected
     lines[found[0]] = "\n".join([" ".join(words), f"vloop_{name} {injected} {returned} dc 0 ac 1",
-                                 f"iloop_{name} 0 {returned} dc 0 ac 0", f"vloop_{name}_return {returned} {gate} dc 0"])
+                                 f"iloop_{name} 0 {returned} dc 0 ac 0", f"vloop_{name}_return {returned} {net} dc 0"])
     prefix = "".join(f"{step}." for step in steps[:-1])
-    probes = {"gate": f"v({prefix}{injected})", "return": f"v({prefix}{returned})"}
+    probes = {"inject": f"v({prefix}{injected})", "return": f"v({prefix}{returned})"}
     if prefix:
         probes |= {"voltage": f"v.{prefix}vloop_{name}", "current": f"i.{prefix}iloop_{name}"}
     else:
@@ -101,17 +104,17 @@ def break_gate(text, name, path):
     return "\n".join(lines), probes
 
 
-def loop_gain(name, path, netlist, header, folder):
+def loop_gain(name, path, net, netlist, header, folder):
     """Frequencies and the loop gain T from one ngspice run."""
     top = inline(TOP, TOP_FOLDER)
-    circuit, probes = break_gate(f"{netlist}\n{top}", name, path)
+    circuit, probes = break_net(f"{netlist}\n{top}", name, path, net)
     data = folder / f"loop_{name}.data"
     data.unlink(missing_ok=True)
     deck = folder / f"loop_{name}.sp"
 
     # Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), is written with the current
     # through the voltage source, so that a gate which draws none (Ti infinite) gives T = Tv.
-    deck.write_text(f"""loop gain of {name}, broken at the gate of {path}
+    deck.write_text(f"""loop gain of {name}, broken at the {net} terminal of {path}
 .include "{header}"
 
 * decks without a bias check measure unconditionally
@@ -126,7 +129,7 @@ if $bias_ok eq 1
 
   * voltage injection
   ac {SWEEP}
-  let ratio = -{probes["return"]}/{probes["gate"]}
+  let ratio = -{probes["return"]}/{probes["inject"]}
   set voltage_plot = $curplot
 
   * current injection
@@ -213,9 +216,9 @@ def main():
 
     # every loop is measured, so that one failure does not hide the others' figures
     results, failures = {}, []
-    for name, path in LOOPS:
+    for name, path, net in LOOPS:
         try:
-            results[name] = margins(name, loop_gain(name, path, netlist, header, folder))
+            results[name] = margins(name, loop_gain(name, path, net, netlist, header, folder))
         except Failed as failure:
             failures.append(str(failure))
 

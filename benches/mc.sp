@@ -25,6 +25,10 @@ if $bias_ok eq 1
   set nf_limit_db = "$&nf_limit"
   set s11_limit_db = "$&s11_limit"
 
+  * M2P absorbs the spread of the replicas, so its gate drive and headroom are printed
+  let margin_m2p = v(vdd) - v(rfout) - abs(@n.xdut.xcore.xcancel.xm2p.nsg13_lv_pmos[vdss])
+  print bias_vbp margin_m2p
+
   ac lin 21 5e9 6e9
   let zin = v(rfin)/(-i(vsource))
   let s11_max_db = vecmax(db((zin - 50)/(zin + 50)))

@@ -24,15 +24,16 @@ SOURCE_OHMS = 50.0
 
 # available power from the 50-ohm source at each level of the fit (dBm)
 FIT_LEVELS_DBM = [-24, -17, -10]
-PARALLEL = 3
+PARALLEL = 1
 
 # the validation level is where the model compresses by this much, and at least CLEARANCE_DB from every fitted level
 VALIDATION_DROP_DB = 0.5
 CLEARANCE_DB = 0.5
 
-# The tone starts from the operating point. Its rectification moves the DC across the couplers and in
-# the bias, which settles with about 40 ns at typical, so the window starts at 100 ns. It holds 11 periods.
-WINDOW_NS = (100, 102)
+# The tone starts from the operating point. Its rectification moves the DC across the couplers, which
+# levels off from about 50 ns at typical and slow before the rfout loop slowly pulls rfout back, so the
+# window starts at 60 ns. It holds 11 periods.
+WINDOW_NS = (60, 62)
 
 # ac bench fixture, without its source
 TOP = """\

@@ -4,36 +4,64 @@ K {}
 V {}
 S {}
 E {}
-T {C_c2 5.4 pF, over 10 C_in2
-(k2 about 0.93 at 5.5 GHz)} 20 40 0 0 0.3 0.3 {}
-T {R_g2 5.2 kOhm, at least 5 kOhm
-so that it does not load x} 400 -260 0 0 0.3 0.3 {}
-T {M2 8.9 mA, gm/ID about 7.5} 780 -10 0 0 0.3 0.3 {}
-N 120 160 620 160 {lab=vss}
-N 130 -100 200 -100 {lab=x}
-N 360 -190 360 -160 {lab=vb2}
-N 290 -190 360 -190 {lab=vb2}
-N 200 -40 200 0 {lab=g2}
-N 200 0 360 0 {lab=g2}
-N 360 -100 360 0 {lab=g2}
-N 360 0 580 0 {lab=g2}
-N 620 -60 620 -30 {lab=s}
-N 620 -60 740 -60 {lab=s}
-N 620 30 620 160 {lab=vss}
-N 620 0 700 0 {lab=vss}
-C {ipin.sym} -200 -260 0 0 {name=p1 lab=x}
-C {opin.sym} -200 -230 0 0 {name=p2 lab=s}
-C {ipin.sym} -200 -200 0 0 {name=p3 lab=vb2}
-C {iopin.sym} -200 -170 0 0 {name=p4 lab=vss}
-C {lab_pin.sym} 120 160 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 -70 0 0 {name=CC2
+T {M2P carries most of what M2N and M3 sink,
+so R_L carries only about 3 mA. Wider costs
+C_gd on x and S11, narrower costs vbp at slow} 720 -300 0 0 0.3 0.3 {}
+T {M2N, 95u at about 6 mA} 720 150 0 0 0.3 0.3 {}
+T {C_c2p and C_c2n over 10 times
+their gate's capacitance} -20 -40 0 0 0.3 0.3 {}
+T {gate feeds 5.2 kOhm, at least 5 kOhm
+so that they do not load x} 380 -40 0 0 0.3 0.3 {}
+T {R_S2P about 15 ohm in series with M2P's gate damps the
+feedback through C_gd above the band (Rollett K), for about
+0.1 dB of NF} 380 -120 0 0 0.3 0.3 {}
+T {vbp comes from the rfout loop} 380 -340 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=x}
+C {opin.sym} -400 -370 0 0 {name=p2 lab=rfout}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=vb2}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M2P
+l=0.13u
+w=75u
+ng=30
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 620 -230 620 -260 {lab=vdd}
+C {lab_pin.sym} 620 -260 0 1 {name=l1 sig_type=std_logic lab=vdd}
+N 620 -200 680 -200 {lab=vdd}
+C {lab_pin.sym} 680 -200 0 1 {name=l2 sig_type=std_logic lab=vdd}
+N 620 -170 620 0 {lab=rfout}
+N 620 0 620 170 {lab=rfout}
+N 620 0 720 0 {lab=rfout}
+C {lab_pin.sym} 720 0 0 1 {name=l3 sig_type=std_logic lab=rfout}
+N 300 -200 500 -200 {lab=g2p}
+C {lab_pin.sym} 580 -200 0 0 {name=l20 sig_type=std_logic lab=g2pi}
+C {lab_pin.sym} 500 -200 0 1 {name=l22 sig_type=std_logic lab=g2p}
+C {sg13g2_pr/rsil.sym} 540 -110 0 0 {name=RS2P
+w=2u
+l=3u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 500 -200 500 -140 {lab=g2p}
+N 500 -140 540 -140 {lab=g2p}
+N 540 -80 540 -60 {lab=g2pi}
+C {lab_pin.sym} 540 -60 0 0 {name=l21 sig_type=std_logic lab=g2pi}
+C {sg13g2_pr/cap_cmim.sym} 300 -140 2 0 {name=CC2P
 model=cap_cmim
-w=60u
-l=60u
+w=36u
+l=36u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 130 -100 0 0 {name=l2 sig_type=std_logic lab=x}
-C {sg13g2_pr/rppd.sym} 360 -130 0 0 {name=RG2
+N 300 -200 300 -170 {lab=g2p}
+N 300 -110 300 -60 {lab=x}
+C {lab_pin.sym} 300 -60 0 0 {name=l4 sig_type=std_logic lab=x}
+C {sg13g2_pr/rppd.sym} 450 -270 0 0 {name=RG2P
 w=0.5u
 l=10u
 model=rppd
@@ -41,14 +69,40 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 290 -190 0 0 {name=l3 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} 480 0 0 1 {name=l4 sig_type=std_logic lab=g2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2
+N 450 -240 450 -200 {lab=g2p}
+N 450 -300 450 -330 {lab=vbp}
+C {lab_pin.sym} 450 -330 0 0 {name=l5 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2N
 l=0.13u
-w=195u
-ng=78
+w=95u
+ng=38
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 740 -60 0 1 {name=l5 sig_type=std_logic lab=s}
-C {lab_pin.sym} 700 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 620 230 620 260 {lab=vss}
+C {lab_pin.sym} 620 260 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 620 200 680 200 {lab=vss}
+C {lab_pin.sym} 680 200 0 1 {name=l7 sig_type=std_logic lab=vss}
+N 300 200 580 200 {lab=g2n}
+C {sg13g2_pr/cap_cmim.sym} 300 140 0 0 {name=CC2N
+model=cap_cmim
+w=41u
+l=41u
+m=1
+spiceprefix=X}
+N 300 170 300 200 {lab=g2n}
+N 300 110 300 60 {lab=x}
+C {lab_pin.sym} 300 60 0 0 {name=l8 sig_type=std_logic lab=x}
+C {sg13g2_pr/rppd.sym} 450 270 0 0 {name=RG2N
+w=0.5u
+l=10u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 450 240 450 200 {lab=g2n}
+N 450 300 450 330 {lab=vb2}
+C {lab_pin.sym} 450 330 0 0 {name=l9 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 520 -200 0 0 {name=l10 sig_type=std_logic lab=g2p}
+C {lab_pin.sym} 520 200 0 0 {name=l11 sig_type=std_logic lab=g2n}

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {M1 common gate, 40u at 1.08 mA: a third of the
-first cut's width, so C_gd on y drops with it} 820 -40 0 0 0.3 0.3 {}
-T {R_d 346 ohm, V(y) about 0.83 V.
-Longer R_d with one finger less on M3
-keeps the cancelling and lowers R_d's noise} 820 -200 0 0 0.3 0.3 {}
-T {R_B 202 ohm, V(x) about 0.22 V.
-As long as vg1 stays in its window at
-slow_cold with I1 5 % below the first cut's} 820 130 0 0 0.3 0.3 {}
+T {M1 common gate, 44u at 0.9 mA. Wide for a
+low V_GS, so vg1 fits its window at slow_cold} 820 -40 0 0 0.3 0.3 {}
+T {R_d about 305 ohm, V(y) about 0.93 V.
+Sets the cancelling with M3 and the pole
+at y, which tilts the band} 820 -200 0 0 0.3 0.3 {}
+T {R_B about 265 ohm, V(x) about 0.24 V.
+Set together with I1 against vg1's
+window at slow_cold} 820 130 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
 T {bypass 3 pF,
 10 ohm at 5.5 GHz} 140 110 0 0 0.3 0.3 {}
@@ -42,14 +42,14 @@ C {lab_pin.sym} 120 -260 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 260 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1
 l=0.13u
-w=40u
-ng=16
+w=44u
+ng=22
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 -170 0 0 {name=RD
 w=5u
-l=6.39u
+l=5.6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -57,7 +57,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RB
 w=10u
-l=7.52u
+l=10u
 model=rppd
 body=vss
 spiceprefix=X

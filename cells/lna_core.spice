@@ -1,6 +1,29 @@
-* lna_core: the three RF leaves of the noise-cancelling LNA
-.subckt lna_core rfin rfout vg1 vb2 vb3 vb4 vbb vdd vss
+* lna_core: the three RF leaves of the noise-cancelling LNA with the supply decoupling
+.subckt lna_core rfin rfout vg1 vb2 vb3 vbp vdd vss
 xcg rfin y vg1 vdd vss lna_cg
-xcancel rfin s vb2 vss lna_cancel
-xcombiner y s rfout vb3 vb4 vdd vss vbb lna_combiner
+xcancel rfin rfout vb2 vbp vdd vss lna_cancel
+xcombiner y rfout vb3 vdd vss lna_combiner
+
+* supply decoupling, 30 pF in ten plates of 3 pF
+* M2P turns supply ripple into output, so the core carries its own charge
+xcdec1 vdd vss cap_cmim w=45u l=45u
+xcdec2 vdd vss cap_cmim w=45u l=45u
+xcdec3 vdd vss cap_cmim w=45u l=45u
+xcdec4 vdd vss cap_cmim w=45u l=45u
+xcdec5 vdd vss cap_cmim w=45u l=45u
+xcdec6 vdd vss cap_cmim w=45u l=45u
+xcdec7 vdd vss cap_cmim w=45u l=45u
+xcdec8 vdd vss cap_cmim w=45u l=45u
+xcdec9 vdd vss cap_cmim w=45u l=45u
+xcdec10 vdd vss cap_cmim w=45u l=45u
+
+* estimated wire loads until the core is redrawn
+* They use the kit's cparasitic, the element that extraction writes, so they follow
+* its corner factor. About 0.1 fF/um of Metal2 over substrate.
+* X runs past R_B and both coupler plates
+xwire_x rfin vss cparasitic c=20e-15
+* Y is short, M1's drain to R_d and the coupler of M3
+xwire_y y vss cparasitic c=10e-15
+* rfout is one short node, M2N, M2P, M3 and R_L side by side
+xwire_out rfout vss cparasitic c=10e-15
 .ends

@@ -112,7 +112,7 @@ second cut's are in the next table.
      - A sweep of M2's gm/ID and R_L at typical. The best point with S11 under -7 dB is
        4.46 dB, and the design sits at 4.55 dB with 0.7 dB of S11 margin. The row
        nf_typical stays open.
-     - ``make sweep`` (table in ``doc/sweep_r12.md``, now on the third cut's schematic without
+     - At the time, ``make sweep`` (its table, removed with the cascode form, was on the third cut's schematic without
        wire loads, where M2 wider than its 195 um costs the S11 margin that the drawn core
        needs, and a longer R_L costs flatness and M4's margin at fast_hot) and the split
        bench's ``share_*`` figures at typical.
@@ -164,7 +164,7 @@ keeps no device names.
      - M1 at 120 um put about 70 fF of C_gd on Y.
      - M1 is 40 um at 1.15 mA, with R_d at 290 ohm, R_B at 186 ohm and M3 retuned for the
        cancelling at 6 GHz. vg1 is 0.92 V at slow_cold, with MP1 0.061 V above V_DSAT.
-     - ``make sweep-m1`` (table in ``doc/sweep_m1.md``, schematic without wire loads), where a
+     - At the time, ``make sweep-m1`` (removed with the cascode form, schematic without wire loads), where a
        narrower M1 takes vg1 out of its window at slow_cold, the search recorded in the design
        failures, and the noise split of ``tools/design.toml`` (M1's share 0.016 at typical,
        schematic).
@@ -312,3 +312,277 @@ are from the noise and ac benches at slow through ``signoff sim``, on the extrac
        which brings it to 0.051 dB. The bias now draws about 2.1 mA with iref, and the power
        row is met with 16.4 mW at typical.
      - The mismatch row, and the tran bench's ``power_mw``.
+
+Review of the drawn third cut
+-----------------------------
+
+The third cut as it landed was read again against its netlists, layout, pending rows and
+design failures, and ``signoff run`` on a clean clone. On the extracted core it missed NF at
+typical (4.55 dB against 4.0 dB), gain at slow and fast_hot (11.12 and 11.56 dB), NF at slow
+(5.31 dB), flatness (1.05 to 1.08 dB) and the mismatch row (13 of 40 samples), and four
+recorded attempts on its sizes had closed none of them. So the form itself was tested. Five
+other forms of the core were simulated on the schematic, each with the project's lna_bias and
+fixture and only the core changed, through a what-if deck of op, ac and noise run by
+``signoff sim --schematic``. That deck was scratch work and is not in the project. The figures
+in the table are from those runs, as the design review of the LNA plan gives them (section
+Review of the drawn third cut).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 12 12 8 28
+
+   * - Form
+     - Typical: NF / gain / flatness / S11 (dB)
+     - Slow: NF / gain (dB)
+     - fast_hot: NF / gain (dB)
+     - Supply, typical (mA)
+     - What limits it
+   * - Third cut: cascode M4, PMOS bleed into S
+     - 4.22 / 13.07 / 0.84 / -8.26
+     - 4.90 / 12.05
+     - 4.77 / 12.40
+     - 13.7
+     - The bleed (0.18 of F - 1) and M4 (0.10) add noise and no signal, and the stack does
+       not fit 1.08 V at 85 C.
+   * - A: no cascode, no bleed, all current in R_L
+     - 3.60 / 11.50 / 0.67 / -8.54
+     - 4.29 / 10.14
+     - 4.19 / 10.36
+     - 8.8
+     - R_L near 100 ohm against r_o2 near 390 ohm. M2's Miller capacitance at X caps its
+       width.
+   * - B1: no cascode, the bleed moved to rfout
+     - 3.57 / 12.23 / 0.85 / -8.08
+     - 4.25 / 10.88
+     - 4.17 / 10.97
+     - 14.7
+     - The bleed's drain capacitance puts the output pole below 6 GHz.
+   * - B2: no cascode, M2 as an NMOS and PMOS pair from X, rfout held by an ideal loop on
+       the PMOS gate
+     - 3.48 / 13.41 / 0.79 / -8.56
+     - 4.20 / 12.18
+     - 3.95 / 12.89
+     - 9.3
+     - Gain against S11 through the Miller capacitance of both devices. At slow the PMOS
+       gate runs out of drive.
+   * - C: cascode kept, the bleed's gate coupled from X
+     - 4.08 / 13.28 / 0.78 / -8.42
+     - 4.78 / 12.16
+     - 4.58 / 12.78
+     - 10.7
+     - The PMOS gives half the transconductance of M2 per fF at X and twice the noise per mS.
+   * - D: B2 with a cascode on M2N only
+     - 3.61 / 14.0 / 1.04 / -8.21
+     - 4.81 / 11.2
+     - 4.25 / 12.5
+     - 10.5
+     - V(S) falls to 0.23 V at slow, the third cut's headroom problem again.
+
+In B2, R_B near 320 ohm with M1 at 32 um and 0.74 mA took NF from 3.53 to 3.18 dB at the same
+gain and S11 (R_B's share of F - 1 from 0.26 to 0.16), with V(rfin) unchanged at 0.24 V.
+
+B2 is now the design. Its core is not drawn yet, so the figures in the fix column below and in
+the next table are from the schematic, with lna_bias as its hand-written netlist and estimated
+wire loads in lna_core (20 fF at X, 10 fF at Y and 10 fF at rfout). The tables above describe
+the cascode form. Their entries that name M4, the bleed MB, vb4, vbb, node S or the drawn core
+no longer apply, and the benches no longer print the figures named there for those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - blocker
+     - The bleed and the cascode cost about 0.7 dB of NF at typical on the schematic (4.22 dB
+       against 3.48 dB for B2 at the same input capacitance), and the stack of R_L, M4 and M2
+       does not fit 1.08 V at 85 C. No size of the third cut met the rows nf_typical, nf,
+       gain, flatness and mismatch_yield together.
+     - The cancelling stage is B2's complementary pair. M4, the PMOS bleed MB with its
+       resistor and gate coupler, vb4, vbb and their replicas are removed. In lna_cancel,
+       M2N (95 um in 38 fingers, L = 0.13 um) has its gate fed from vb2 through RG2N and
+       M2P (75 um in 30 fingers) from vbp through RG2P and a 15 ohm rsil in series with its
+       gate (RS2P, for Rollett K above the band), and each has its own cap_cmim coupler
+       from X. NF is 3.78 dB at typical and 4.52 dB at slow (noise bench, schematic), with
+       M2N at 0.40 and M2P at 0.37 of F - 1 = 1.35 at typical (split bench, schematic).
+     - noise bench at every corner; split bench at typical and slow (``signoff sim
+       tools/design.toml split --schematic``): ``share_m2n``, ``share_m2p`` and the other
+       shares.
+   * - T2
+     - major
+     - R_B at 200 ohm carried 0.26 of F - 1. The vg1 window held it there, but a narrower M1
+       at a lower current keeps V(rfin) at 0.24 V with R_B near 300 ohm.
+     - R_B and I1 are set together against vg1's window at slow_cold. M1 is 44 um in 22
+       fingers at 0.9 mA and R_B is rppd, 10 um wide and 10 um long, about 265 ohm
+       (lna_cg). M1's replica in
+       lna_bias is 1/16 of M1 on 16 times R_B (the same squares at 1/16 of the width). vg1
+       is 0.917 V at slow_cold (ac bench, schematic), and R_B's share of F - 1 is 0.19
+       at typical (split bench, schematic). R_B stays near 265 ohm rather than 300 ohm,
+       because at 300 ohm vg1 left its window at slow_cold (design failures, vg1 out of
+       its window at slow_cold).
+     - The bias check that every bench includes (``benches/bias_check.spice``), which
+       withholds a bench's figures when vg1 leaves 0.55 V to vdd - 0.15 V or V(rfin) leaves
+       0.15 to 0.32 V; split bench: ``share_rb``.
+   * - T3
+     - major
+     - In B2 the DC level of rfout is the balance of M2P's current against M2N, M3 and R_L,
+       and no replica can hold it. 50 mV at rfout is 0.23 mA with R_L at 215 ohm, and a
+       replica of the bleed let rfout fall from 0.49 V at typical to 0.37 V at fast_hot.
+     - A slow loop in lna_bias holds rfout. It senses rfout through a long rppd (xrsense)
+       and a filter capacitor (xcf), compares it with a set point at 0.4 vdd (xrs1, xrs2) in
+       a small OTA, and drives vbp, M2P's gate feed. The bypass of vbp to vdd (xcbp) is the
+       loop's dominant pole. The replicas of M2N and M3 take their V_DS from the set point
+       through the cascodes xmc2 and xmc3, whose gate vcas comes from xmcd, so the loop
+       keeps its sign for any rfout from 0 V to vdd and starts from either rail. The rfout
+       loop has at least 83.2 degrees of phase margin over the five corners, at 0.5 to
+       1.3 MHz (loop bench, schematic). Started with xcf at vdd, rfout is within 1 mV of
+       its operating point 8 us later at every corner, as it is after the supply ramp (tran
+       bench, schematic, ``rfout_from_vdd_error`` under 0.001 mV).
+     - Row loop_stability at every corner, with the rfout loop broken at the core's vbp
+       input; the tran bench, which starts the loop from the supply ramp and again from the
+       filter capacitor at vdd; the mc bench (``bias_vbp``, ``margin_m2p``).
+   * - T4
+     - major
+     - At slow M2P's gate must sit at 0.14 V to carry its share, with 0.11 V of V_SD above
+       V_DSAT. Raising iref by 30 % there bought only 0.24 dB of gain, because the gate
+       reached 0.02 V.
+     - M2P's width and the level of rfout are set against the slow corner's gate drive, with
+       every RF device at least 0.1 V above V_DSAT at every corner (see V1 and V3). The ac
+       bench prints V(rfout), vbp, vg1 and V_DS - V_DSAT of M1, M2N, M2P and M3. The least
+       margin is 0.167 V (M2N at slow) over the five corners, and vbp is 0.163 V at slow
+       (ac bench, schematic), short of its 0.25 V budget (design failures, budgets of the
+       complementary pair).
+     - ac bench at every corner: ``bias_rfout``, ``bias_vbp``, ``bias_vg1``, ``margin_m1``,
+       ``margin_m2n``, ``margin_m2p``, ``margin_m3``.
+   * - T5
+     - major
+     - Without a cascode the Miller capacitance of both devices sets most of the input
+       capacitance, and it grows with the gain. In B2 the fast corner, where the gain is
+       highest, had the worst S11 (-8.21 to -8.28 dB).
+     - The input capacitance is budgeted at the fast corner, at most 0.45 pF. The ac bench
+       prints it at 6 GHz as ``cin_6g_ff``, 507 fF at fast, with S11 -7.92 dB at worst
+       (fast, ac bench, schematic). Both miss their budgets (design failures, budgets of
+       the complementary pair).
+     - ac bench at every corner: ``cin_6g_ff`` and the row s11.
+   * - T6
+     - major
+     - The output pole (about 100 ohm against 300 fF, 120 fF of it the mixer model) sets the
+       gain at 6 GHz. An R_L above about 250 ohm raised the low-frequency gain by 3 dB but
+       the gain at 6 GHz by only 0.3 dB, and tilted the band past 1 dB.
+     - The gain is bought with transconductance and a light rfout, not with R_L. R_L is
+       rppd, 10 um wide and 9 um long, about 240 ohm (lna_combiner), chosen for the gain at
+       6 GHz and the flatness together. Gain at 6 GHz is 13.44 dB and flatness 0.84 dB at
+       typical (ac bench, schematic). rfout is to be drawn as one short node, and the schematic carries
+       10 fF for its wiring until then.
+     - ac bench: ``gain_5g_db``, ``gain_5g5_db``, ``gain_6g_db`` and the rows gain and
+       flatness. The extracted capacitance of rfout waits for the redrawn core.
+   * - T7
+     - minor
+     - The drawn third cut cost 0.87 dB of gain, 0.33 dB of NF and 0.93 dB of S11 at
+       typical, about half of the NF through the couplers' bottom plates (57 fF at M2's
+       gate).
+     - Open. lna_core is not drawn in this form, so the old layout has left the sign-off and
+       the benches run the schematic with estimated wire loads. The plates of CC2N, CC2P and
+       CC3 are to go where runs on the extracted core show they cost least.
+     - The ac and noise benches on the extracted core against the schematic, once the core
+       is redrawn. Not run yet.
+   * - T8
+     - minor
+     - ``tools/datasheet.py`` is 931 lines, the largest file of the project and larger than
+       every schematic together, for a generator that reads run reports and fills a few
+       tables.
+     - Not done. The generator and the datasheet still describe the cascode form. The
+       generator is to be cut to the tables that the datasheet shows when the datasheet is
+       regenerated for the complementary pair.
+     - ``tests/test_datasheet.py``.
+
+Review of the second plan
+-------------------------
+
+The plan for B2 and its bias was then read by one reviewer who had no part in it, by hand
+calculation from the what-if figures and the kit's model cards. The faults found are V1 to V5.
+The reviewer also found that the cancelling drifts by about 5 % over the corners (under 0.05 dB
+of NF) and that the gate feeds add under 0.05 dB, and expected about 3.8 dB of NF at typical
+and 4.6 dB at slow once extracted, with S11 at fast near -7.2 dB, only 0.2 dB inside the row.
+Figures in the fix column are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - blocker
+     - B2 gave 12.18 dB at slow on the schematic, 0.18 dB above the row. The output pole
+       (about 5.3 GHz) costs 0.16 dB at 6 GHz for every 10 fF at rfout, so 20 fF of wiring
+       leaves 11.85 dB, and the third cut's drawing cost would leave 11.3 dB. The crossing
+       ss, 1.08 V, 85 C with bcs passives is 0.4 to 0.8 dB lower again, because R_L and R_d
+       fall by 18 %. More current at slow is not available, since M2P's gate is already at
+       0.135 V.
+     - A beta-multiplier in lna_bias near weak inversion, whose current rises with
+       temperature, supplies half the current of the M2N and M3 replicas and the iref
+       mirror the other half, so that their gm rather than their current holds over
+       temperature: gm2n is 35.9, 36.7 and 36.3 mS at -40, 27 and 85 C at the typical
+       process (the ac bench's operating point run by hand at those temperatures). A
+       trickle from the iref mirror (xmpk) starts it and keeps it off its zero-current
+       state. It does not hold gm against the resistors' spread, so a beta-multiplier
+       alone was dropped (design failures, beta multiplier at M2N's length). rfout carries
+       10 fF of estimated wiring. The aim was 12.8 dB at slow and at the crossing on the
+       schematic. Gain is 12.18 dB at slow (ac bench, schematic) and FIGURE dB at the
+       crossing (``make crossings``, schematic), so the aim is missed after three recorded
+       attempts (design failures, budgets of the complementary pair), while the row gain
+       holds.
+     - ac bench at every corner (``gain_min_db``, ``bias_vbp``); ``make crossings`` at ss,
+       1.08 V, 85 C with bcs passives; the extracted capacitance of rfout once the core is
+       redrawn.
+   * - V2
+     - major
+     - A resistor from rfout to M2P's gate makes M2P a diode at DC, so V(rfout) = vdd -
+       V_SG2P. At slow the current balance solves near V_SG = 0.84 V, which puts rfout at
+       0.22 to 0.25 V with M2N and M3 within 0.05 V of V_DSAT, and rfout near 0.7 V at fast.
+     - The self-bias form is ruled out, and the loop of T3 holds the DC level of rfout.
+     - Loop bench (row loop_stability), and the ac bench's margins at every corner.
+   * - V3
+     - minor
+     - A fixed 0.55 V set point leaves M2P 0.114 V above V_DSAT at slow against 0.35 V for
+       M2N. The worst of 40 mismatch samples (sigma(I2N) about 0.2 mA with a 1/25 replica,
+       absorbed by M2P) puts vbp near 0.10 V and M2P 0.09 V from triode. A set point made as
+       iref times an rppd rises 11 % at slow.
+     - The set point is 0.4 vdd from the rppd divider xrs1 and xrs2, so it follows the
+       supply and not the resistors' spread. At slow it moves current from M2P into R_L, so
+       that M2N and M2P share the headroom. The replicas take their V_DS from it (T3). Over
+       the 40 samples at slow, vbp is at least 0.120 V and M2P at least 0.216 V above
+       V_DSAT (mc bench, schematic), with every sample passing. vbp misses its 0.25 V
+       budget (design failures, budgets of the complementary pair).
+     - mc bench at slow: ``bias_vbp`` and ``margin_m2p`` of every sample, and the bias check,
+       which withholds a sample's figures when vbp leaves 0.1 V to vdd - 0.25 V.
+   * - V4
+     - minor
+     - M2P is a common-source stage from vdd. The gain from vdd to rfout is about 1.4
+       (+2.7 dB) at 5.5 GHz and about 2.2 between the loop's bandwidth and 1 GHz, against
+       0.32 through R_L alone. No bench saw it, because vdd is ideal.
+     - lna_core carries 30 pF of vdd-to-vss decoupling in ten cap_cmim plates, and vbp is
+       bypassed to vdd (xcbp), so that M2P's gate follows the supply. The supply bench puts
+       a tone on vdd and prints the gain to rfout. At typical it is -3.1 dB at 1 MHz,
+       -3.6 dB at the rfout loop's bandwidth (0.81 MHz), +3.3 dB at 1 GHz and -1.3 dB at
+       5.5 GHz, with a peak of +3.7 dB near 150 MHz (supply bench, schematic).
+     - The supply bench at every corner. No row reads it, and its figures are for the
+       datasheet.
+   * - V5
+     - minor
+     - The what-if drew 9.3 mA, of which the RF branches took 7.2 mA, so the bias block took
+       2.1 mA, four times its budget, because it still carried the cascode and bleed
+       replicas. Shrinking the replicas fourfold doubles the spread in V3.
+     - lna_bias is budgeted at 0.6 mA including iref. Its replicas are 1/16 of M1, 1/40 of
+       M2N and 1/20 of M3, and V3 is checked with these ratios. It draws 0.50 mA at
+       typical (ac bench, schematic, ``supply_ma`` less ``i_m1_ma``, ``i_m2n_ma`` and
+       ``i_m3_ma``).
+     - The mc bench, and the ac bench's currents at every corner.

@@ -217,7 +217,7 @@ def test_missing_empty_or_garbled_schematic_values_fail(tmp_path, values_file, m
 
 def test_schematic_run_without_a_bench_fails(tmp_path):
     folder = schematic_run(tmp_path, (CASES / "datasheet_schematic_values.csv").read_text())
-    with pytest.raises(datasheet.DatasheetError, match="no run of tran, noise, sparam, mc, iip3, loop$"):
+    with pytest.raises(datasheet.DatasheetError, match="no run of tran, noise, sparam, mc, iip3, supply, loop$"):
         datasheet.read_schematic_run(folder, "signoff/lna.toml", limits())
 
 

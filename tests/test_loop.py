@@ -8,10 +8,14 @@ from conftest import command_bench
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
-# the loops of loop_stages.spice: poles from 10 kOhm with 15.9155 nF (1 kHz) and 159.155 pF (100 kHz)
-TWO_POLE = ("two", "xa1")
-THREE_POLE = ("three", "xb1")
-BELOW_UNITY = ("weak", "xc1")
+# the loops of loop_stages.spice, each broken at a gate: poles from 10 kOhm with 15.9155 nF (1 kHz)
+# and 159.155 pF (100 kHz)
+TWO_POLE = ("two", "xa1", "a2")
+THREE_POLE = ("three", "xb1", "b3")
+BELOW_UNITY = ("weak", "xc1", "c2")
+
+# the loop of loop_loaded.spice, broken at a port with 10 kOhm behind it
+LOADED = ("loaded", "xamp", "n1")
 
 
 def two_pole(gain, first_hz, second_hz):
@@ -65,10 +69,22 @@ def test_least_margin_in_either_order(bench, monkeypatch, capsys, loops):
     assert printed["phase_margin_min_deg"] == printed["three_phase_margin_deg"]
 
 
+def test_break_at_a_loaded_port(bench, monkeypatch, capsys):
+    # the port's own 10 kOhm halves the gain back, which the voltage ratio alone would miss (40 dB)
+    status, printed = run(bench, monkeypatch, capsys, CASES / "loop_loaded.spice", [LOADED])
+    unity_hz, margin = two_pole(50, 1e3, 1e5)
+    assert status == 0
+    assert printed["loaded_dc_gain_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+    assert printed["loaded_unity_mhz"] * 1e6 == pytest.approx(unity_hz, rel=0.01)
+    assert printed["loaded_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+
+
 @pytest.mark.parametrize("netlist, loops", [
     ("missing.spice", [TWO_POLE]),
     ("loop_garbled.spice", [TWO_POLE]),
-    ("loop_stages.spice", [TWO_POLE, ("absent", "xq9")]),
+    ("loop_stages.spice", [TWO_POLE, ("absent", "xq9", "a2")]),
+    ("loop_stages.spice", [TWO_POLE, ("off_net", "xa1", "b2")]),
+    ("loop_stages.spice", [TWO_POLE, ("two_terminals", "xa1", "0")]),
     ("loop_stages.spice", [TWO_POLE, BELOW_UNITY]),
 ])
 def test_failures_print_no_least_margin(bench, monkeypatch, capsys, netlist, loops):

@@ -74,7 +74,7 @@ three pull against each other and against NF, and each was tried:
   margin on its -7 dB row at every corner.
 - Power. Cutting I2 to 7.2 mA brings the supply to 12.7 mW, but costs 0.2 dB of gain and
   0.1 dB of NF. The power row allows 20 mW, so the current stays.
-- Gain at 6 GHz. The sweep (`doc/sweep_r12.md`) reaches 13.5 dB only with M2 at gm/ID 9,
+- Gain at 6 GHz. The sweep of the cascode form (since removed with that form) reached 13.5 dB only with M2 at gm/ID 9,
   where S11 is -6 dB. The rppd bleed shunts about 13 % of the signal current at S, which is
   1.2 dB: in the core alone with ideal bias voltages, an ideal current source in its place gave 14.4 dB at 6 GHz and 4.15 dB of NF. A
   PMOS source with rppd degeneration, sized for the same 5.4 mA, recovers only 0.2 to 0.5 dB
@@ -140,7 +140,7 @@ of phase margin.
 
 ## NF at typical, three attempts
 
-1. The first cut's sweep of M2's gm/ID and R_L (`make sweep`) found 4.46 dB at best with S11
+1. The first cut's sweep of M2's gm/ID and R_L (`make sweep`, since removed with the cascode form) found 4.46 dB at best with S11
    under -7 dB.
 2. Resistor bleed, scratch deck with ideal-current replicas: M1 at 60 um and nothing else
    changed gave 4.25 dB at typical, with M4 out of saturation and 5.9 dB at slow. The search
@@ -269,3 +269,134 @@ case had passed in the earlier runs, so the bytes differ from run to run. The he
 benches/ngspice_tools.py now reads the log with undecodable bytes replaced and still judges
 the run by its exit code and error lines. tests/test_model.py has a stand-in ngspice that
 prints those bytes, with exit code 0 and 1; both cases failed on the old helper and pass now.
+
+## The end of the cascode form
+
+The drawn third cut missed NF at typical (4.55 dB against 4.0 dB), gain, NF and flatness at
+the hot corners, and the mismatch row with 13 of 40 samples (`signoff run` on the extracted
+core, in the fourth attempt above). Four recorded attempts on its sizes closed none of these:
+M4 widened to 150 um and then to 200 um (Gain, flatness and NF at the slow corner), the sizes
+retuned together with the PMOS bleed (Gain and headroom at 1.08 V and 85 C, third attempt),
+and the retune against the drawn core's wiring and mismatch (NF at slow and the mismatch
+yield, fourth attempt).
+
+The cause was the form, not the sizes. The design review of the LNA plan (section Review of the
+drawn third cut) simulated five other forms of the core on the schematic, each with the
+project's lna_bias and fixture and only the core changed, through a scratch what-if deck of op,
+ac and noise run by `signoff sim --schematic`. In those runs the third cut gave 4.22 dB of NF
+at typical and the complementary pair 3.48 dB at 13.41 dB of gain. The bleed carries no signal,
+so its noise is pure loss, 0.18 of F - 1 at typical in those runs and 0.24 at slow in the noise
+split of the fourth attempt (split bench, schematic). The cascode adds its own noise (0.10 at
+typical) and a pole at S, and the stack of R_L, M4 and M2 does not fit 1.08 V at 85 C. The
+other forms each fell short elsewhere: without cascode and bleed R_L had to carry every
+milliamp and the gain at typical fell to 11.5 dB, a bleed moved to rfout put the output pole
+below 6 GHz, a bleed whose gate was coupled from X gave half of M2's transconductance per fF at
+X, and a cascode on M2N alone brought back the headroom problem at slow.
+
+Fix: the cancelling stage is a complementary pair, M2N and M2P, each coupled from X, with no
+cascode and no bleed. The current that the bleed spent now flows in M2P and adds to gm2. A slow
+loop in lna_bias holds the DC level of rfout through M2P's gate. The design review (Review of
+the drawn third cut, and Review of the second plan) lists the parts and the runs that cover
+them.
+
+## tran and model benches over their time limits in CI
+
+`bash .ci/run` on a clean clone failed after 28 minutes while the machine was busy with other
+work. The tran bench passed its 20-minute limit at typical and the model bench its 15 minutes,
+where the landing run had taken 13.6 minutes in all. The tran bench stepped 3 ps over the whole
+525 ns with the tone from 500 ns, so nearly all its time went into the start-up, where nothing
+is measured. The model bench ran its ngspice jobs three at a time, while signoff already runs
+benches side by side on every core. Neither bench had three times its own run time as its
+limit, so a busy machine was enough to stop both. The earlier raise of the tran limit to 20
+minutes (tran bench over its time limit in CI) had only moved the edge.
+
+Fix: the tran bench holds its tone back until the bias and the rfout loop have settled (8 us)
+and lets the start-up take steps of up to 2 ns. A 12 GHz tone on a node of its own starts with
+the RF tone, so that ngspice steps at about 3 ps in the gain window alone, and the bench prints
+no figure when the steps there average more than 3.5 ps. Its gain is within 0.004 dB of a run
+with 3 ps steps throughout. It takes at most 3 minutes a corner, 10 s at typical and 11 s at
+slow (schematic, run alone). The model
+bench runs its ngspice jobs one after another in at most 3 minutes, 46 s at typical and 56 s
+at slow (schematic, run alone), with its window moved from 100 ns to 60 ns after the tone
+starts. Every bench stays at least three times under its limit in signoff/lna.toml.
+
+## Beta multiplier at M2N's length
+
+The first bias of the complementary pair fed the M2N and M3 replicas from a beta multiplier
+built at M2N's length and current density (1 um and 4 um at 0.13 um, 2 kOhm in the source),
+so that its gm would follow M2N's. In strong inversion its current goes as 1/(mu R^2), and the
+corners' resistor spread set it more than temperature did. In the ac bench on the schematic
+M2N's current was 6.8 mA at typical, 5.7 mA at slow (wcs resistors) and 8.1 mA at fast (bcs),
+the wrong way at both ends: gain fell to 12.0 dB at slow and S11 rose to -7.0 dB at fast.
+
+Fix: the beta multiplier runs near weak inversion (40 um and 160 um at 1 um, 1.9 kOhm), where
+its current rises with temperature, and it supplies half of each replica's current while the
+iref mirror supplies the other half. At the typical process, resistors and supply, gm2n is
+35.9, 36.7 and 36.3 mS at -40, 27 and 85 C (the ac bench's operating point at typical, run by
+hand with the temperature changed). Over the corners the current then moves with temperature,
+not with the resistor spread: 6.19 mA at typical, 5.88 mA at slow and 4.75 mA at slow_cold.
+
+## vg1 out of its window at slow_cold
+
+With the plan's starting sizes (M1 32 um, R_B at 11.4 um long, about 300 ohm) vg1 reached
+0.943 V at slow_cold against its window of vdd - 0.15 V (0.93 V), and the ac bench printed no
+figure there. The PMOS that feeds M1's replica was also left with 0.17 V at slow.
+
+Fix: M1 widened to 44 um for a lower V_GS and R_B shortened to 10 um (about 265 ohm), with the
+replica's current raised to 60 uA so that M1 keeps 0.9 mA. vg1 is now 0.917 V at slow_cold
+(ac bench, schematic). R_B's share of F - 1 rose from 0.17 to 0.19 at typical (split bench).
+
+## Rollett K below 1 above 18 GHz
+
+Without the cascode, C_gd of M2N and M2P (42 and 29 fF in the split bench at typical) couples
+rfout straight back to X. The sparam bench on the schematic gave K down to 0.87 at 28 GHz at
+typical and 0.85 at fast_hot. Near 25 GHz S11 is -2.6 dB and S12 -16 dB at typical.
+
+Fix: a 15 ohm rsil resistor (R_S2P) in series with M2P's gate. Series gate resistors of 3, 5,
+10 and 25 ohm on both M2N and M2P gave K of 1.06, 1.17, 1.39 and 1.83 at typical for 0.11, 0.18,
+0.35 and 0.82 dB of NF. On M2P alone the cost is about half, because gm2p is half of gm2n:
+K is now at least 1.10 (fast) with 0.11 dB of NF at typical, and S11 improves by 0.24 dB.
+
+## Budgets of the complementary pair on the schematic, three attempts
+
+The plan's budgets for the schematic (gain at least 13.5 dB at typical and 12.8 dB at every
+corner, flatness at most 0.8 dB, NF at most 3.5 dB at typical and 4.5 dB at every corner, S11 at
+most -8.5 dB at typical and -8.0 dB at every corner, C_in at most 0.45 pF at fast and vbp at
+least 0.25 V at slow) leave room for the redraw. Each attempt below ran the ac and noise benches
+at the five corners with `signoff sim --schematic` on a copy of the netlists with the sizes
+named, which were moved together.
+
+1. The plan's starting sizes: M1 32 um at 0.87 mA with R_B at 11.4 um, R_d at 6.2 um, M2N
+   100 um at 5.3 mA, M2P 80 um, M3 22 um at 1.05 mA and R_L at 7.5 um (about 200 ohm). Typical
+   gave 12.8 dB of gain, 0.83 dB of flatness, -8.1 dB of S11 and 3.58 dB of NF. Slow gave
+   11.7 dB of gain, under the row's 12 dB, and slow_cold had vg1 out of its window.
+2. For gain: R_L at 9.5 um, M2N's current to 6.0 mA, and M1 at 44 um with R_B at 10 um. Typical
+   gave 13.7 dB, 0.87 dB, -7.9 dB and 3.62 dB, and slow 12.5 dB with 4.31 dB of NF, but S11 was
+   -7.6 dB at fast and fast_hot, C_in 537 fF at fast, flatness 1.00 dB at slow_cold and vbp
+   0.18 V at slow.
+3. For S11 and C_in: M2N at 85 um and M2P at 70 um, R_L raised to 11 um to keep the gain, M1 at
+   38 um with R_B at 9 um. Typical met S11 with -8.7 dB at 13.7 dB of gain, but NF rose to
+   3.77 dB, slow gave 12.3 dB with 4.53 dB of NF and vbp 0.13 V, C_in was still 474 fF at fast
+   and flatness 1.00 dB at slow_cold.
+
+The design kept the middle ground with R_S2P added for K (above): M1 44 um, R_B 10 um, R_d
+5.6 um, M2N 95 um at 6.2 mA, M2P 75 um, M3 22 um at 1.2 mA and R_L 9 um (about 240 ohm).
+
+| Corner | Gain (dB) | Flatness (dB) | S11 (dB) | NF (dB) | C_in at 6 GHz (fF) | vbp (V) |
+|---|---|---|---|---|---|---|
+| typical | 13.44 | 0.84 | -8.30 | 3.78 | 471 | 0.367 |
+| slow | 12.18 | 0.87 | -8.61 | 4.52 | 433 | 0.163 |
+| slow_cold | 13.17 | 0.97 | -8.72 | 3.18 | 443 | 0.228 |
+| fast | 14.28 | 0.80 | -7.92 | 3.09 | 507 | 0.579 |
+| fast_hot | 12.89 | 0.82 | -8.06 | 4.28 | 480 | 0.297 |
+
+Every locked row holds on the schematic, and the budgets missed are gain at typical (13.44 dB)
+and at slow (12.18 dB), flatness at every corner but fast, NF at typical (3.78 dB) and at slow
+(4.52 dB), S11 at typical (-8.30 dB) and at fast (-7.92 dB), C_in at fast (507 fF) and vbp at
+slow (0.163 V, and 0.120 V at the least of the 40 mismatch samples). The power budget holds
+(8.8 mA from 1.2 V at typical in the ac bench, 10.5 mW). The three attempts show one trade. M2N and M2P set gm2, and so the gain
+and the noise of the cancelling path, but their C_gd (71 fF together) is multiplied at X and sets
+C_in and S11. R_L buys gain at 6 GHz but tilts the band through the output pole and moves
+current from R_L into M2P, which pulls vbp down at slow. NF at typical is now M2N 0.40 and M2P
+0.37 of F - 1 = 1.35, R_B 0.19 and R_d 0.15 (split bench, schematic), so the cancelling
+devices need more gm at no more C_gd, which this form does not give.
