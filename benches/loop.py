@@ -14,8 +14,9 @@ from ngspice_tools import Failed, inline, run, signoff_files  # noqa: E402
 
 # loop name, instance path of the device or cell that is broken, and the net of the terminal that moves
 # The rfout loop is broken at the core's vbp input, so that T runs from RG2P through M2P, rfout,
-# RSENSE and the OTA back to vbp with its bypass. The beta-multiplier is left out because it is a
-# positive-feedback loop held below unity gain.
+# RSENSE and the OTA back to vbp with its bypass. The beta multiplier is left out: it is positive
+# feedback with a loop gain of 0.41 to 0.44 at the five corners (broken at xmbb's gate by this bench
+# on the schematic, run by hand), so it has no unity-gain crossing to judge.
 LOOPS = [
     ("rfout", "xdut.xcore", "vbp"),
     ("vb2", "xdut.xbias.xmr2", "vb2"),

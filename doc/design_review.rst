@@ -536,10 +536,11 @@ Figures in the fix column are from the schematic.
        state. It does not hold gm against the resistors' spread, so a beta-multiplier
        alone was dropped (design failures, beta multiplier at M2N's length). rfout carries
        10 fF of estimated wiring. The aim was 12.8 dB at slow and at the crossing on the
-       schematic. Gain is 12.18 dB at slow (ac bench, schematic) and FIGURE dB at the
+       schematic. Gain is 12.18 dB at slow (ac bench, schematic) and 11.85 dB at the
        crossing (``make crossings``, schematic), so the aim is missed after three recorded
-       attempts (design failures, budgets of the complementary pair), while the row gain
-       holds.
+       attempts (design failures, budgets of the complementary pair). The row gain holds at
+       the five corners, and at the crossing it misses by 0.15 dB and stands in
+       ``signoff/pending``.
      - ac bench at every corner (``gain_min_db``, ``bias_vbp``); ``make crossings`` at ss,
        1.08 V, 85 C with bcs passives; the extracted capacitance of rfout once the core is
        redrawn.

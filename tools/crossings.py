@@ -134,7 +134,11 @@ def main():
         cells = [cell(figures.get(name), bounds.get(f"{bench}.{name}")) if owner == bench else "" for owner, name, _ in columns]
         rows.append(f"| {crossing} | {bench} | " + " | ".join(cells) + f" | {'; '.join(notes)} |")
 
-    wire_loads = " The cells not named there are simulated from their extracted layout." if any("chematic of" in netlist for netlist in netlists) else ""
+    # signoff names the cells that it took from their schematics
+    named = {cell for netlist in netlists for cell in re.findall(r"\w+", netlist.split("chematic of", 1)[-1])} \
+        if any("chematic of" in netlist for netlist in netlists) else set()
+    library = set(tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())["library"]["cells"])
+    wire_loads = " The cells not named there are simulated from their extracted layout." if named and library - named else ""
     text = "\n".join([
         "# Benches at the crossings of the specification's ranges",
         "",

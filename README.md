@@ -7,56 +7,67 @@ channel noise appears with opposite signs at its source and drain, and two commo
 paths sense those two nodes and sum their currents in a shared load, so the signal adds
 while M1's noise cancels. The output drives the mixer (120 fF in parallel with 1 kOhm).
 
-This is the third cut: every block is transistors, the bias holds every device saturated at
-all five corners, and the core is drawn in Magic. The rows still open are listed in
-`signoff/pending` with their best figures.
+This is the fourth cut. The cancelling stage is a complementary pair, M2N and M2P, both coupled
+from the input, in place of the third cut's cascode and current bleed. It is built and checked
+on the schematic at all five corners. The core is not drawn in this form yet, so every bench runs
+the schematics, with estimated wire loads on the core, and the drawn third cut in layout/ is the
+starting point of the redraw. The rows still open are listed in `signoff/pending` with their best
+figures.
 
 ## Block diagram
 
 ```
-             vdd                      vdd          vdd
-              |                        |            |
-             R_d                      R_L          RBD
-              |                        |            |
-   vg1 -R-+-||M1 (CG)     vb4 -R-+-||M4 (cascode)  MB||-+-R- vbb   (bleed, gate to vdd
-          |   | Y                |     | S ---------+     |          through CGB)
-        C_g1  |                C_g4  +--+--+           CGB
-              |                      M2    M3 <-- C_c3 -- Y   (R_g3 from vb3)
-  rfin X -----+ source               ^
-    |                                +-- C_c2 -- X            (R_g2 from vb2)
-   R_B
-    |            lna_bias: iref -> vg1, vb2, vb3, vb4, vbb (replicas of M1, M2, M3, M4, MB)
-   vss
-                 rfout (drain of M4) -> mixer, 120 fF || 1 kOhm
+           vdd              vdd                vdd
+            |                |                  |
+           R_d              R_L                M2P <-- R_S2P -- C_c2p -- X   (R_g2p from vbp)
+            |                |                  |
+ vg1 -R-+-||M1   Y -- C_c3 --|--> M3            |
+        |   |  (R_g3 from    |    |             |
+      C_g1  |   vb3)         +----+--- rfout ---+
+            |                     |             |
+ rfin X ----+ source             vss           M2N <-- C_c2n -- X            (R_g2n from vb2)
+   |                                            |
+  R_B                                          vss
+   |
+  vss      rfout -> mixer model, 120 fF || 1 kOhm
+
+ lna_bias: iref -> vg1 (replica of M1), vb2 and vb3 (replicas of M2N and M3, fed half from the
+           iref mirror and half from a beta multiplier), and vbp from the rfout loop:
+           rfout -> R_sense, C_f -> OTA against 0.4 vdd -> vbp, bypassed to vdd
 ```
 
-M2 senses X and M3 senses Y. The noise of M1 cancels when gm3 R_d matches
-k2 gm2 (R_s || R_B), where k2 is the coupler ratio at M2's gate, and the sizes were then
-tuned by simulation with the phase of both paths at 6 GHz in view. The cascode M4 keeps
-M2's C_gd from being multiplied at the input. The PMOS MB feeds about 6.4 mA of M2's and M3's
-current into S, so that R_L carries only about 4.0 mA and M4 keeps its V_DS at 1.08 V (6.45 and
-4.02 mA at typical, from the operating point of the noise split bench,
-`signoff sim tools/design.toml split --schematic`, on the schematic). MB is a
-current source with a 38 ohm rppd in its source, so it takes little of the signal current at S,
-which the resistor bleed of the first cut did (a quarter of it).
+M2N and M2P sense X and M3 senses Y, and their drain currents sum in R_L. The noise of M1 cancels
+when gm3 R_d matches the gm of the pair times R_s || R_B, with the phase of both paths at 6 GHz
+in view. M2P carries most of what M2N and M3 sink, so R_L carries only about 2.9 mA (6.19 mA in
+M2N, 4.49 mA in M2P and 1.19 mA in M3 at typical, from the operating point of the ac bench on the
+schematic). The current that the third cut's bleed spent as pure noise now adds to the pair's gm.
 
-Every branch of lna_bias mirrors iref, so the bias is not self-biased and has no zero-current
-state: no start-up circuit is needed and no start-up row applies. The tran bench ramps the
-supply and iref from 0 V and shows the bias settling before its gain window. The bias has
-three kinds of local loop, and the loop bench shows each one stable: the loop that sets vb4
-(MC4, MP4 and the follower MF), the cascoded replicas of M2 and M3 (MR2 under MC2, MR3 under
-MC3), and the follower MNF that drives the bleed's gate from its replica.
+The DC level of rfout is the balance of M2P against M2N, M3 and R_L, so no replica can hold it. A
+slow loop in lna_bias senses rfout through a 100 kOhm rppd and a filter capacitor, compares it in
+a small OTA with a set point at 0.4 vdd from a divider, and drives vbp, M2P's gate feed. vbp is
+bypassed to vdd by 9 pF, which is the loop's dominant pole, and lna_core carries 30 pF of
+decoupling, because M2P turns supply ripple into output. The replicas of M2N and M3 sit under
+cascodes whose gate is one V_GS above the set point, so they take their V_DS from it rather than
+from rfout. R_S2P, 15 ohm of rsil in series with M2P's gate, damps the feedback through the
+pair's C_gd above the band, where it would otherwise take Rollett K under 1.
+
+Half of each replica's current comes from the iref mirror and half from a beta multiplier near
+weak inversion, whose current rises with temperature, so that gm2n holds within about 2 % from
+-40 to 85 C at the typical process. The beta multiplier is self-biased, and a trickle from the
+iref mirror starts it. The tran bench ramps the supply and iref from 0 V and shows the bias and
+the rfout loop settling before its gain window, and a second run starts the loop with its filter
+capacitor at vdd and shows rfout settling to the same level.
 
 ## Ports
 
-The DC levels are the operating point that the ac bench prints in run lna, on the extracted core
-(the datasheet's port table, which also gives them over the corners).
+The DC levels are the operating point that the ac bench prints at typical on the schematic
+(`signoff sim signoff/lna.toml ac --corner typical --schematic`).
 
 | Port | Direction | DC level (typical) | Use |
 |---|---|---|---|
-| rfin | in | 0.22 V | RF input, driven through a DC block |
-| rfout | out | 0.81 V | to the mixer, which is AC-coupled |
-| iref | in | 0.62 V | 100 uA reference current sunk into the IP |
+| rfin | in | 0.24 V | RF input, driven through a DC block |
+| rfout | out | 0.50 V | to the mixer, which is AC-coupled |
+| iref | in | 0.61 V | 100 uA reference current sunk into the IP |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | supply | 0 V | |
 
@@ -65,95 +76,82 @@ The DC levels are the operating point that the ac bench prints in run lna, on th
 | Cell | Source | Contents |
 |---|---|---|
 | lna_cg | cells/lna_cg.sch | M1, R_B, R_d, gate feed and 3 pF bypass |
-| lna_cancel | cells/lna_cancel.sch | C_c2 (5.4 pF), R_g2, M2 |
-| lna_combiner | cells/lna_combiner.sch | C_c3, R_g3, M3, cascode M4 with its bypass, R_L, the PMOS bleed MB with RBD, R_gb and C_gb |
-| lna_bias | cells/lna_bias.sch | reference mirror, replicas of M1, M2, M3, M4 and MB, vb4 loop |
-| lna_core | cells/lna_core.spice, layout/lna_core.tcl | the three RF leaves, and the drawn core that replaces them in every bench |
+| lna_cancel | cells/lna_cancel.sch | M2N with C_c2n and R_g2n, M2P with C_c2p, R_g2p and R_S2P |
+| lna_combiner | cells/lna_combiner.sch | M3 with C_c3 and R_g3, and R_L |
+| lna_bias | cells/lna_bias.spice | iref mirror, replicas of M1, M2N and M3, beta multiplier, set point and the rfout loop |
+| lna_core | cells/lna_core.spice | the three RF leaves, 30 pF of supply decoupling and estimated wire loads |
 | lna | cells/lna.spice | lna_core and lna_bias |
 
-The schematics are hand-drawn in xschem with the kit's symbols and are netlisted by
-`make netlists`. The two SPICE files are hand-written.
+The three RF leaves are hand-drawn in xschem with the kit's symbols and are netlisted by
+`make netlists`. The three SPICE files are hand-written. lna_bias draws 0.50 mA at typical,
+iref included (the ac bench's supply current less the currents of M1, M2N and M3).
 
 ## Results
 
-The table gives every row at the five corners. A row's first line is the extracted core
-(Magic, capacitance only) with lna_bias as its schematic, and the line below it the schematics
-alone. `make datasheet` runs the spec check of `signoff run` on both configurations and the same
-benches with `signoff sim --schematic`, then writes this table and `doc/datasheet.md`. The model
-row comes from the model bench and reads no figure where that bench has not run.
+The table gives every row at the five corners, all on the schematic with the estimated wire
+loads of the core. Each figure comes from `signoff sim signoff/lna.toml BENCH --corner CORNER
+--schematic` on commit eb23236 (the bench is the first word of the row's figure), and the row
+core_gain from the same command on `signoff/lna_core.toml`. The table was typed from those runs;
+`signoff run` in CI judges the same netlists. A dash stands at a corner where the row does not
+hold. `doc/datasheet.md` still shows the drawn third cut, and is regenerated when the core is
+redrawn.
 
 <!-- generated by tools/datasheet.py: corners -->
-Generated by tools/datasheet.py from runs on commit 92cd358. The extracted lines come from `signoff run signoff/lna.toml --only spec` (run lna) and `signoff run signoff/lna_core.toml --only spec` (run lna_core). Run lna simulates lna_core from its extracted layout and lna_bias from its schematic. Run lna_core simulates lna_core from its extracted layout. The schematic lines come from `signoff sim signoff/lna.toml ac tran noise sparam mc iip3 loop --schematic` (run lna_schematic) and `signoff sim signoff/lna_core.toml ac --schematic` (run lna_core_schematic), which simulate every cell from its schematic. The model line comes from the model bench of run lna. Where a row holds under several conditions at one corner, its cell gives the worst of them. A figure that misses its limit is marked (missed), and a dash stands at a corner where the row does not hold.
-
-| Row | Source | Limit | typical | slow | slow_cold | fast | fast_hot |
+| Row | Figure | Limit | typical | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| `function_typical` | extracted, run lna | at least 12 dB, typical only | 12.67 | – | – | – | – |
-| `function_typical` | schematic, run lna_schematic | at least 12 dB, typical only | 13.48 | – | – | – | – |
-| `function` | extracted, run lna | at least 12 dB | 12.67 | 11.65 (missed) | 13.41 | 13.37 | 12.06 |
-| `function` | schematic, run lna_schematic | at least 12 dB | 13.48 | 12.53 | 14.28 | 14.10 | 12.85 |
-| `gain` | extracted, run lna | at least 12 dB | 12.20 | 11.12 (missed) | 12.82 | 12.95 | 11.56 (missed) |
-| `gain` | schematic, run lna_schematic | at least 12 dB | 13.07 | 12.05 | 13.76 | 13.73 | 12.40 |
-| `flatness` | extracted, run lna | at most 1 dB | 0.973 | 1.07 (missed) | 1.08 (missed) | 0.88 | 1.05 (missed) |
-| `flatness` | schematic, run lna_schematic | at most 1 dB | 0.844 | 0.939 | 0.958 | 0.758 | 0.931 |
-| `s11` | extracted, run lna | at most -7 dB | -7.33 | -7.23 | -7.28 | -7.37 | -7.12 |
-| `s11` | schematic, run lna_schematic | at most -7 dB | -8.26 | -8.23 | -8.22 | -8.19 | -8.00 |
-| `nf_typical` | extracted, run lna | at most 4 dB, typical only | 4.55 (missed) | – | – | – | – |
-| `nf_typical` | schematic, run lna_schematic | at most 4 dB, typical only | 4.22 (missed) | – | – | – | – |
-| `nf` | extracted, run lna | at most 5 dB | 4.55 | 5.31 (missed) | 3.66 | 3.78 | 5.13 (missed) |
-| `nf` | schematic, run lna_schematic | at most 5 dB | 4.22 | 4.90 | 3.36 | 3.53 | 4.77 |
-| `rollett_k` | extracted, run lna | at least 1 | 27.12 | 22.72 | 25.96 | 31.31 | 18.40 |
-| `rollett_k` | schematic, run lna_schematic | at least 1 | 28.91 | 24.08 | 27.96 | 33.69 | 19.16 |
-| `delta` | extracted, run lna | at most 1 | 0.468 | 0.49 | 0.492 | 0.445 | 0.482 |
-| `delta` | schematic, run lna_schematic | at most 1 | 0.388 | 0.407 | 0.412 | 0.369 | 0.406 |
-| `mismatch_yield` | extracted, run lna | at least 0.95 (38 of 40), slow only | – | 13 of 40 (missed) | – | – | – |
-| `mismatch_yield` | schematic, run lna_schematic | at least 0.95 (38 of 40), slow only | – | 40 of 40 | – | – | – |
-| `power` | extracted, run lna | at most 20 mW, typical only | 16.40 | – | – | – | – |
-| `power` | schematic, run lna_schematic | at most 20 mW, typical only | 16.40 | – | – | – | – |
-| `loop_stability` | extracted, run lna | at least 45 deg | 99.42 | 99.77 | 100.4 | 99.62 | 99.31 |
-| `loop_stability` | schematic, run lna_schematic | at least 45 deg | 99.42 | 99.77 | 100.4 | 99.62 | 99.31 |
-| `model_gain` | model, run lna | at most 1 dB | 0.0305 | 0.0474 | 0.0238 | 0.045 | 0.112 |
-| `iip3` | extracted, run lna | at least -12 dBm, typical only, stretch | -1.08 | – | – | – | – |
-| `iip3` | schematic, run lna_schematic | at least -12 dBm, typical only, stretch | -2.23 | – | – | – | – |
-| `nf_stretch` | extracted, run lna | at most 3.5 dB, typical only, stretch | 4.55 (missed) | – | – | – | – |
-| `nf_stretch` | schematic, run lna_schematic | at most 3.5 dB, typical only, stretch | 4.22 (missed) | – | – | – | – |
-| `core_gain` | extracted, run lna_core | at least 12 dB | 12.20 | 11.12 (missed) | 12.82 | 12.95 | 11.56 (missed) |
-| `core_gain` | schematic, run lna_core_schematic | at least 12 dB | 13.07 | 12.05 | 13.76 | 13.73 | 12.40 |
-
+| `function_typical` | tran.gain_db | at least 12 dB, typical only | 13.84 | – | – | – | – |
+| `function` | tran.gain_db | at least 12 dB | 13.84 | 12.59 | 13.62 | 14.66 | 13.28 |
+| `gain` | ac.gain_min_db | at least 12 dB | 13.44 | 12.18 | 13.17 | 14.28 | 12.89 |
+| `flatness` | ac.flatness_db | at most 1 dB | 0.839 | 0.874 | 0.965 | 0.802 | 0.820 |
+| `s11` | ac.s11_max_db | at most -7 dB | -8.30 | -8.61 | -8.72 | -7.92 | -8.06 |
+| `nf_typical` | noise.nf_max_db | at most 4 dB, typical only | 3.78 | – | – | – | – |
+| `nf` | noise.nf_max_db | at most 5 dB | 3.78 | 4.52 | 3.18 | 3.09 | 4.28 |
+| `rollett_k` | sparam.k_min | at least 1 | 1.18 | 1.29 | 1.12 | 1.10 | 1.26 |
+| `delta` | sparam.delta_max | at most 1 | 0.325 | 0.321 | 0.327 | 0.333 | 0.322 |
+| `mismatch_yield` | mc.pass | at least 0.95 (38 of 40), slow only | – | 40 of 40 | – | – | – |
+| `power` | tran.power_mw | at most 20 mW, typical only | 10.54 | – | – | – | – |
+| `loop_stability` | loop.phase_margin_min_deg | at least 45 deg | 85.4 | 88.0 | 84.7 | 83.2 | 85.8 |
+| `model_gain` | model.gain_error_db | at most 1 dB | 0.009 | 0.071 | 0.003 | 0.049 | 0.081 |
+| `iip3` (stretch) | iip3.iip3_dbm | at least -12 dBm, typical only | 0.17 | – | – | – | – |
+| `nf_stretch` (stretch) | noise.nf_max_db | at most 3.5 dB, typical only | 3.78 (missed) | – | – | – | – |
+| `core_gain` | ac.gain_min_db | at least 12 dB | 13.44 | 12.18 | 13.17 | 14.28 | 12.89 |
 <!-- end -->
 
-Every missed row stands in `signoff/pending` with its reason and its attempts. Against its
-schematic without wire loads, the drawn core costs 0.87 dB of gain, 0.33 dB of NF and 0.93 dB
-of S11 at typical (ac and noise benches, extracted against `--schematic`). About half of the NF
-is the bottom plates of the couplers CC2 and CC3, which load M2's and M3's gates (57 and 9 fF
-to vss, extracted by `make layout-caps`), and the rest is wiring on s, y and rfin
-(doc/failures.md). At 1.08 V and 85 C every device
-stays saturated, but the gain and NF rows miss there and the mismatch row passes 13 of its 40
-samples. The bleed keeps R_L's current at 4.0 mA at typical, and its own noise, 0.24 of the
-2.1 of F - 1 at slow, sets part of the NF miss (both from the noise split bench on the
-schematic).
+Every binding row holds at every corner on the schematic. The core has no layout in this form,
+so the row core_gain of `signoff/lna_core.toml` stays open until the redraw. The stretch row
+nf_stretch misses by 0.28 dB. The generator's markers around the table stay, so that
+`make datasheet` can write it again for the redrawn core.
 
-The wires of the core are sized for the kit's average DC current-density limits, from its
-technology LEF, with 20 % over the typical currents (doc/design_review.rst, D1). The layout
-script computes each width and via count from the device currents. No tool reads the currents
-back from the extracted layout. The salicided diffusion that the cut-back contact columns
-leave in the current path is not extracted, so the table above leaves it out. Estimated from
-the finger geometry with 7 ohm/sq, and added to a copy of the extracted core, it costs
-0.018 dB of NF and 0.057 dB of gain at slow, and 0.017 dB and 0.061 dB at typical (ac and
-noise benches through `signoff sim`; the sheet resistance is an assumption, doc/design_review.rst, D3).
+The noise split bench (`signoff sim tools/design.toml split --corner CORNER --schematic`) gives
+F - 1 by device at 5.5 GHz. At typical F - 1 is 1.35: M2N 0.40, M2P 0.37, R_B 0.19, R_d 0.15,
+M3 0.08, R_S2P 0.05, R_L 0.05, the gate feeds 0.03 and M1 0.01. At slow it is 1.78: M2N 0.55,
+M2P 0.52, R_B 0.21, R_d 0.18, M3 0.11, R_S2P 0.08, R_L 0.07 and the gate feeds 0.03. M1's own
+noise is cancelled, and the pair's channel noise is most of what remains.
+
+The plan set tighter budgets on the schematic than the rows, to leave room for the redraw. The
+design meets the power budget and misses the others after three recorded attempts
+(doc/failures.md, budgets of the complementary pair): gain (13.44 dB at typical against 13.5 dB,
+12.18 dB at slow against 12.8 dB), flatness (0.84 dB at typical against 0.8 dB), NF (3.78 dB at
+typical against 3.5 dB, 4.52 dB at slow against 4.5 dB), S11 (-8.30 dB at typical against
+-8.5 dB, -7.92 dB at fast against -8.0 dB), the input capacitance at fast (507 against 450 fF)
+and vbp at slow (0.163 V, and 0.120 V at the least of the 40 mismatch samples, against 0.25 V).
+
+The supply bench puts a tone on vdd. The gain from vdd to rfout at typical is -3.1 dB at 1 MHz,
+-3.6 dB at the rfout loop's unity-gain frequency (0.81 MHz), +3.3 dB at 1 GHz and -1.3 dB at
+5.5 GHz, with a peak of +3.7 dB near 150 MHz (schematic).
 
 The crossings of the specification's ranges that CI leaves out are run by `make crossings`
-(table in `doc/crossings.md`, extracted core). Only ss at 1.32 V and -40 C meets every row
-there. The hot crossings at 1.08 V miss gain and NF as the slow corner does, and ss with bcs
-passives at 1.08 V and 85 C is the worst case (9.85 dB of gain, 5.87 dB of NF). Each missed
-crossing is listed in `signoff/pending`. The design review is kept in `doc/design_review.rst`, and
-design failures with their fixes in `doc/failures.md`.
+(table in `doc/crossings.md`, schematic). Every row holds there but the gain at ss, 1.08 V,
+85 C with bcs passives (11.85 dB, with 12.20 dB of transient gain), which stands in
+`signoff/pending`. The design review is kept in `doc/design_review.rst`, and design failures with
+their fixes in `doc/failures.md`.
 
 ## Tools
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout with its Python module (in
 `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3
-with pytest, and `signoff`, the sign-off command that judges the benches and the drawn core
-against the locked specification. Only a run whose last line is SIGNOFF PASS is
+with pytest, and `signoff`, the sign-off command that judges the benches against the locked
+specification. Only a run whose last line is SIGNOFF PASS is
 signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Running
@@ -162,9 +160,8 @@ The main job, the typical benches and their table:
 
     make typical
 
-The tests, as CI runs them (the netlists and the core's GDS from source, pytest on our own
-measurement code, then `signoff run` whole on `signoff/lna.toml` and `signoff/lna_core.toml`,
-then the open items):
+The tests, as CI runs them (the netlists from source, pytest on our own measurement code, then
+`signoff run` whole on `signoff/lna.toml` and `signoff/lna_core.toml`, then the open items):
 
     bash .ci/run
 
@@ -173,16 +170,17 @@ one corner, while designing:
 
     signoff sim signoff/lna.toml noise --corner typical
 
-The loop bench (`benches/loop.py`) measures the bias loops in lna_bias. Each loop is opened
-at one gate, in the bench's own copy of the netlist. The gate moves onto a net of its own and
-reaches its driving net through a 0 V source, so the DC point and the gate's load stay as they
-are. One AC analysis drives that source and a second one drives a current into the driving
+The loop bench (`benches/loop.py`) measures the IP's feedback loops: the rfout loop and the
+cascoded replicas of M2N and M3. Each loop is opened at one terminal of a device or cell, in
+the bench's own copy of the netlist. The rfout loop is opened at the core's vbp input and each
+replica loop at its device's gate. The terminal moves onto a net of its own and reaches its net
+through a 0 V source, so the DC point and the terminal's load stay as they are. One AC analysis drives that source and a second one drives a current into the driving
 net (Middlebrook's double injection), which gives the loop gain T with no error from the
-impedances on either side of the break. For a gate that draws no current, T is
--v(return)/v(gate). The bench prints the unity-gain frequency, the phase margin and, where the
+impedances on either side of the break. For a terminal that draws no current, T is
+-v(return)/v(inject). The bench prints the unity-gain frequency, the phase margin and, where the
 phase reaches -180 degrees, the gain margin of each loop. The loops are named at the top of
-the script by the instance path of the broken device (for example `xdut.xbias.xmc4` for the
-vb4 loop), so a renamed or new bias device needs a line there. A loop whose gain never reaches
+the script by the instance path of the broken device or cell and the net of the terminal (for
+example `xdut.xcore` and `vbp` for the rfout loop), so a renamed or new loop needs a line there. A loop whose gain never reaches
 unity fails the bench, as does a device that is not found.
 
 The corners in CI leave some crossings of the specification's ranges out. The ac, noise
@@ -191,25 +189,25 @@ and tran benches run once at each of them, outside CI, and the figures go into
 
     make crossings
 
-The core is drawn by `layout/lna_core.tcl`, one Magic script that places every device from a
-size table at its top. `make layout` writes the GDS under build/, `make layout-caps` extracts
-it and prints the wiring capacitance of rfin, y, s and rfout, and `make layout-png` renders
-`doc/lna_core_layout.png`. A resize of the core is an edit of both the schematic and that
-table, and `signoff run signoff/lna_core.toml` checks DRC, LVS and the core's gain row.
-Design sweeps run on the schematic through `tools/design.toml`, which adds the noise split by
-device (`make sweep`, `make sweep-m1`).
+The drawn core in layout/ is the third cut's cascode form, kept as the starting point of the
+redraw and out of the sign-off until then. `layout/lna_core.tcl` is one Magic script that places
+every device from a size table at its top. `make layout` writes its GDS under build/, `make
+layout-caps` extracts it and prints the wiring capacitance of its RF nets, `make layout-png`
+renders `doc/lna_core_layout.png`, and `make kit-rules` runs our own check of the kit's rules
+LU.b and wide-metal spacing on it. The noise split by device runs on the schematic through
+`tools/design.toml`.
 
-![lna_core layout](doc/lna_core_layout.png)
+![lna_core layout, third cut](doc/lna_core_layout.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | schematics and hand-written SPICE of the IP |
-| benches/ | ngspice decks (tran, ac, noise, sparam, mc, iip3, the core's own ac, the noise split) with their shared fixture and bias check, and the loop-gain script |
-| signoff/ | sign-off configurations of the LNA and of the drawn core, the locked limits and the open items |
+| benches/ | ngspice decks (tran, ac, noise, sparam, mc, iip3, supply, the core's own ac, the noise split) with their shared fixture and bias check, and the loop-gain and model scripts |
+| signoff/ | sign-off configurations of the LNA and of the core, the locked limits and the open items |
 | model/ | the real-number model, its Icarus testbenches, the fit of a3 and the long records |
-| layout/ | the Magic script of lna_core and its GDS, capacitance and picture steps |
-| tools/ | the design sweeps, their configuration and the crossings run |
+| layout/ | the Magic script of the third cut's core and its GDS, capacitance, kit-rule and picture steps |
+| tools/ | the noise split configuration, the crossings run and the datasheet generator |
 | tests/ | tests of our own measurement code, their cases and the planted faults |
-| doc/ | design review, design failures, the sweeps' tables, the crossings table and the layout picture |
+| doc/ | design review, design failures, the crossings table, the datasheet of the third cut and its plots |
