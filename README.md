@@ -53,7 +53,8 @@ pair's C_gd above the band, where it would otherwise take Rollett K under 1.
 
 Half of each replica's current comes from the iref mirror and half from a beta multiplier near
 weak inversion, whose current rises with temperature, so that gm2n holds within about 2 % from
--40 to 85 C at the typical process. The beta multiplier is self-biased, and a trickle from the
+-40 to 85 C at the typical process (35.9, 36.7 and 36.3 mS, the ac bench's operating point on
+the schematic, run by hand at those temperatures). The beta multiplier is self-biased, and a trickle from the
 iref mirror starts it. The tran bench ramps the supply and iref from 0 V and shows the bias and
 the rfout loop settling before its gain window, and a second run starts the loop with its filter
 capacitor at vdd and shows rfout settling to the same level.
@@ -84,7 +85,8 @@ The DC levels are the operating point that the ac bench prints at typical on the
 
 The three RF leaves are hand-drawn in xschem with the kit's symbols and are netlisted by
 `make netlists`. The three SPICE files are hand-written. lna_bias draws 0.50 mA at typical,
-iref included (the ac bench's supply current less the currents of M1, M2N and M3).
+iref included (the ac bench's supply current less the currents of M1, M2N and M3, on the
+schematic).
 
 ## Results
 

@@ -352,10 +352,13 @@ Without the cascode, C_gd of M2N and M2P (42 and 29 fF in the split bench at typ
 rfout straight back to X. The sparam bench on the schematic gave K down to 0.87 at 28 GHz at
 typical and 0.85 at fast_hot. Near 25 GHz S11 is -2.6 dB and S12 -16 dB at typical.
 
-Fix: a 15 ohm rsil resistor (R_S2P) in series with M2P's gate. Series gate resistors of 3, 5,
-10 and 25 ohm on both M2N and M2P gave K of 1.06, 1.17, 1.39 and 1.83 at typical for 0.11, 0.18,
-0.35 and 0.82 dB of NF. On M2P alone the cost is about half, because gm2p is half of gm2n:
-K is now at least 1.10 (fast) with 0.11 dB of NF at typical, and S11 improves by 0.24 dB.
+Fix: a 15 ohm rsil resistor (R_S2P) in series with M2P's gate. Ideal resistors of 3, 5, 10 and
+25 ohm in series with both the M2N and M2P gates gave K of 1.06, 1.17, 1.39 and 1.83 at typical
+for 0.11, 0.18, 0.35 and 0.82 dB of NF, and 10 ohm on M2P's gate alone gave K of 1.08 for
+0.07 dB (sparam and noise benches on the schematic, with the resistors added to a copy of the
+netlist). On M2P alone the cost is about half, because gm2p is half of gm2n. With the rsil, K is
+at least 1.10 (fast) for 0.11 dB of NF at typical, and S11 improves by 0.24 dB (sparam, noise and
+ac benches at the five corners, schematic).
 
 ## Budgets of the complementary pair on the schematic, three attempts
 
