@@ -35,10 +35,9 @@ typical: netlists
 crossings: netlists
 	$(PYTHON) tools/crossings.py
 
-# what CI runs: unit tests of our own measurement code, then the whole sign-off of each
-# configuration. The drawn core stays out of it until it is redrawn, so the layout and the
-# kit-rule check are left to their own targets.
-test: netlists
+# what CI runs: unit tests of our own measurement code, the drawn core and our own check of the
+# kit's rules on it, then the whole sign-off of each configuration
+test: netlists layout kit-rules
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/lna.toml signoff/lna_core.toml; do \
 		signoff run $$config || status=$$?; done; \
@@ -64,7 +63,7 @@ layout-png: build/layout/lna_core.gds
 # extracted capacitance to ground of the RF nets
 layout-caps:
 	signoff extract signoff/lna_core.toml lna_core
-	$(PYTHON_EXE) layout/caps.py build/extracted/lna_core.spice rfin y s rfout
+	$(PYTHON_EXE) layout/caps.py build/extracted/lna_core.spice rfin y rfout vbp
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@ LNA small-signal gain and input match
 .include ../cells/lna.spice
 .include fixture.spice
 .include bias_check.spice
+.include probes.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -11,23 +12,19 @@ xdut rfin rfout iref vdd 0 lna
 .control
 if $bias_ok eq 1
 
-  * headroom of the RF devices, V_DS - V_DSAT, read from the devices of the schematic
-  let m1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[vdss]
-  let m2n = @n.xdut.xcore.xcancel.xm2n.nsg13_lv_nmos[vdss]
-  let m2p = @n.xdut.xcore.xcancel.xm2p.nsg13_lv_pmos[vdss]
-  let m3 = @n.xdut.xcore.xcombiner.xm3.nsg13_lv_nmos[vdss]
-  let margin_m1 = v(xdut.xcore.y) - v(rfin) - m1
-  let margin_m2n = v(rfout) - m2n
-  let margin_m2p = v(vdd) - v(rfout) - abs(m2p)
-  let margin_m3 = v(rfout) - m3
+  * headroom and current of the RF devices, from the finger copies; M1 has 22 fingers,
+  * M2N 38, M2P 30 and M3 10
+  let margin_m1 = v(xdut.xcore.y) - v(rfin) - @n.xp1.nsg13_lv_nmos[vdss]
+  let margin_m2n = v(rfout) - @n.xp2n.nsg13_lv_nmos[vdss]
+  let margin_m2p = v(vdd) - v(rfout) - abs(@n.xp2p.nsg13_lv_pmos[vdss])
+  let margin_m3 = v(rfout) - @n.xp3.nsg13_lv_nmos[vdss]
   print bias_rfout bias_vbp bias_vg1 margin_m1 margin_m2n margin_m2p margin_m3
 
-  * supply current and the RF devices' currents
   let supply_ma = -1e3*i(vdd)
-  let i_m1_ma = 1e3*@n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-  let i_m2n_ma = 1e3*@n.xdut.xcore.xcancel.xm2n.nsg13_lv_nmos[ids]
-  let i_m2p_ma = 1e3*@n.xdut.xcore.xcancel.xm2p.nsg13_lv_pmos[ids]
-  let i_m3_ma = 1e3*@n.xdut.xcore.xcombiner.xm3.nsg13_lv_nmos[ids]
+  let i_m1_ma = 22e3*@n.xp1.nsg13_lv_nmos[ids]
+  let i_m2n_ma = 38e3*@n.xp2n.nsg13_lv_nmos[ids]
+  let i_m2p_ma = 30e3*abs(@n.xp2p.nsg13_lv_pmos[ids])
+  let i_m3_ma = 10e3*@n.xp3.nsg13_lv_nmos[ids]
   print supply_ma i_m1_ma i_m2n_ma i_m2p_ma i_m3_ma
 
   * band, 50 MHz steps

@@ -2,6 +2,7 @@ LNA match and noise on one mismatch sample
 .include ../cells/lna.spice
 .include fixture.spice
 .include bias_check.spice
+.include probes.spice
 
 * signoff loads the kit's mismatch sections for a deck that sets this
 .param mc_mm_switch=1
@@ -25,8 +26,9 @@ if $bias_ok eq 1
   set nf_limit_db = "$&nf_limit"
   set s11_limit_db = "$&s11_limit"
 
-  * M2P absorbs the spread of the replicas, so its gate drive and headroom are printed
-  let margin_m2p = v(vdd) - v(rfout) - abs(@n.xdut.xcore.xcancel.xm2p.nsg13_lv_pmos[vdss])
+  * M2P absorbs the spread of the replicas, so its gate drive and headroom are printed. The
+  * finger copy draws its own mismatch, a few mV of V_DSAT.
+  let margin_m2p = v(vdd) - v(rfout) - abs(@n.xp2p.nsg13_lv_pmos[vdss])
   print bias_vbp margin_m2p
 
   ac lin 21 5e9 6e9

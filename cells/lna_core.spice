@@ -17,13 +17,4 @@ xcdec8 vdd vss cap_cmim w=45u l=45u
 xcdec9 vdd vss cap_cmim w=45u l=45u
 xcdec10 vdd vss cap_cmim w=45u l=45u
 
-* estimated wire loads until the core is redrawn
-* They use the kit's cparasitic, the element that extraction writes, so they follow
-* its corner factor. About 0.1 fF/um of Metal2 over substrate.
-* X runs past R_B and both coupler plates
-xwire_x rfin vss cparasitic c=20e-15
-* Y is short, M1's drain to R_d and the coupler of M3
-xwire_y y vss cparasitic c=10e-15
-* rfout is one short node, M2N, M2P, M3 and R_L side by side
-xwire_out rfout vss cparasitic c=10e-15
 .ends

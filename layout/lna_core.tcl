@@ -1,26 +1,33 @@
-# lna_core layout: M1 row over the M2, M3, MB, M4 row, the five MIM caps above
+# lna_core layout: the output pair face to face across rfout, M1 and the couplers around it
 
-# sizes from the schematics: w and l in um, n fingers for a MOS
+# Net on each coupler's bottom plate (Metal5, the plate that sees the substrate). LVS
+# takes a MIM's top plate first, so the coupler's terminal order in the schematic has to
+# follow this switch.
+set bottom(CC2N) g2n
+set bottom(CC2P) g2p
+set bottom(CC3) g3
+
+# sizes from the schematics: w and l in um, n fingers for a MOS. M2N is drawn in two
+# halves either side of M3, which LVS merges again.
 set sizes {
-    M1  nmos    40   0.13  16
-    M2  nmos   195   0.13  78
-    M3  nmos    30   0.13  10
-    M4  nmos   155   0.13  62
-    MB  pmos   240   0.13  48
-    CG1 cmim   45   45    1
-    CC2 cmim    60   60    1
-    CC3 cmim   22.8 22.8  1
-    CG4 cmim   45   45    1
-    CGB cmim   45   45    1
-    RD  rppd     5   6.39  1
-    RB  rppd    10   7.52  1
-    RL  rppd    10   3.5   1
-    RBD rppd    12   1.4   1
-    RG1 rppd    0.5 10    1
-    RG2 rppd    0.5 10    1
-    RG3 rppd    0.5 10    1
-    RG4 rppd    0.5 10    1
-    RGB rppd    0.5 10    1
+    M1   nmos   44    0.13 22
+    M2NA nmos   47.5  0.13 19
+    M2NB nmos   47.5  0.13 19
+    M3   nmos   22    0.13 10
+    M2P  pmos   75    0.13 30
+    CG1  cmim   45    45    1
+    CC2N cmim   41    41    1
+    CC2P cmim   36    36    1
+    CC3  cmim   20    20    1
+    CDEC cmim   45    45    1
+    RD   rppd    5    5.6   1
+    RB   rppd   10   10     1
+    RL   rppd   10    9     1
+    RG1  rppd    0.5 10     1
+    RG2N rppd    0.5 10     1
+    RG2P rppd    0.5 10     1
+    RG3  rppd    0.5 10     1
+    RS2P rsil    2    3     1
 }
 foreach {name type width length count} $sizes {
     set kind($name) $type
@@ -29,11 +36,11 @@ foreach {name type width length count} $sizes {
     set n($name) $count
 }
 
-# DC current per finger in mA at typical. Straps and cuts are sized for 20 percent
-# more, to cover the corners, against the average DC limits of
+# DC current per finger in mA, the highest of the five corners. Straps and cuts are
+# sized for 20 percent more against the average DC limits of
 # $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, in mA per um of
 # width for a metal (metal6 is TopMetal1) and in mA per cut for a via (via5 is TopVia1).
-set perfinger {M1 0.069 M2 0.112 M3 0.155 MB 0.131 M4 0.070}
+set perfinger {M1 0.0445 M2NA 0.170 M2NB 0.170 M3 0.122 M2P 0.178}
 array set limit {
     metal1 1.0 metal2 2.0 metal3 2.0 metal4 2.0 metal5 2.0 metal6 15.0
     via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4
@@ -43,6 +50,8 @@ foreach {name current} $perfinger {
     set ifinger($name) $current
     set amps($name) [expr {$current * $n($name)}]
 }
+# R_L carries I(M2N) + I(M3) - I(M2P)
+set amps(RL) 3.0
 
 load lna_core -silent
 snap internal
@@ -55,6 +64,12 @@ proc span {layer current} {
 proc cuts {layer current} {
     global limit margin
     return [expr {int(ceil($current * $margin / $limit($layer)))}]
+}
+# stop where a strap is narrower than its current needs
+proc carries {what layer width current} {
+    if {$width < [span $layer $current] - 1e-6} {
+        error "$what: [format %.2f $width] um of $layer is too narrow for $current mA"
+    }
 }
 # cuts Magic makes along a via1 to via4 of this length
 proc fit {length} { return [expr {int(floor(($length + 0.21) / 0.41 + 1e-6))}] }
@@ -73,14 +88,18 @@ proc stack {low high x1 y1 x2 y2} {
         rect metal$level $x1 $y1 $x2 $y2
     }
     for {set level $low} {$level < $high} {incr level} {
-        rect via$level [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+        rect via$level [expr {min($x1, $x2) + 0.05}] [expr {min($y1, $y2) + 0.05}] \
+            [expr {max($x1, $x2) - 0.05}] [expr {max($y1, $y2) - 0.05}]
     }
 }
 
-# metal2 pad below a resistor head, for a pin
-proc pad {name x y} {
-    global w
-    rect metal2 [expr {$x + 0.07}] [expr {$y - 0.6}] [expr {$x + $w($name) - 0.07}] [expr {$y + 0.185}]
+# metal3 up to TopMetal1 over one area
+proc riser {x1 y1 x2 y2} {
+    stack 3 5 $x1 $y1 $x2 $y2
+    rect via5 [expr {min($x1, $x2) + 0.1}] [expr {min($y1, $y2) + 0.1}] \
+        [expr {max($x1, $x2) - 0.1}] [expr {max($y1, $y2) - 0.1}]
+    rect metal6 [expr {min($x1, $x2) - 0.45}] [expr {min($y1, $y2) - 0.45}] \
+        [expr {max($x1, $x2) + 0.45}] [expr {max($y1, $y2) + 0.45}]
 }
 
 proc pin {name layer x y} {
@@ -89,11 +108,11 @@ proc pin {name layer x y} {
     port make
 }
 
-# substrate tie along a row, or an n-well tap with diffusion nsd and contact nsc
-proc tie {x1 x2 y {diffusion psd} {contact psc}} {
-    rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
-    rect $contact $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
+# substrate tie or n-well tap along a column, diffusion psd or nsd under contacts psc or nsc
+proc tie {x y1 y2 {diffusion psd} {contact psc}} {
+    rect $diffusion [expr {$x - 0.22}] [expr {$y1 - 0.07}] [expr {$x + 0.22}] [expr {$y2 + 0.07}]
+    rect $contact [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.05}] [expr {$x + 0.15}] [expr {$y2 + 0.05}]
 }
 
 # MOS finger array centred on (x, y), gate strap above or below, dummy poly at both ends
@@ -120,29 +139,19 @@ proc mos {name x y {strap 1}} {
         [expr {$x + $n($name) / 2.0 * $pitch}] [expr {$y + $strap * ($f / 2 + 0.9)}]
 }
 
-# source and drain columns up to metal3 bands over the fingers, one band each way.
-# Each column gets metal2 only under its own band, so that neighbouring columns
-# (drain and source) do not face each other in metal2 over the whole finger.
-# The bands keep 0.55 um clear of the finger centre, well over the metal3 space,
-# to cut the coupling between the two bands of each device, and end below the
-# gate strap of the shortest fingers.
+# Source and drain columns up to metal3 bands over the fingers, one band each way.
+# A band is {inner outer} in um from the finger centre. On the gate strap's side the
+# column's metal2 has to stop 0.21 um short of the strap. On the other side a band
+# can run past the diffusion.
 #
 # The diffusion contacts of a column can be cut back to a span {from to}, in um
-# from the finger centre towards the column's own band, given for the upper and
-# the lower band (the whole finger by default). The metal1 of neighbouring
-# columns then no longer runs side by side down the finger, which would otherwise
-# be most of the wiring capacitance of s. The cut is made inside the device cell.
-# A cut column brings part of its current along the salicided diffusion (at most
-# about 1 ohm a device, estimated in the design review, D3), so we cut hard only
-# where that matters least: drains, and both sides of M4 and MB. The sources of M2 and M3 lose only the contacts beside the
-# drain band, and M1's sources keep all of theirs.
-set inner 0.55
-set outer 1.115
-foreach name {M1 M2 M3 M4 MB} {
-    set outer [expr {min($outer, double($w($name)) / $n($name) / 2 - 0.135)}]
-}
-proc bands {name x y ends {upper {-9 9}} {lower {-9 9}}} {
-    global n pitch finger inner outer kind ifinger
+# from the finger centre towards the column's own band, given for the upper and the
+# lower band (the whole finger by default). The metal1 of neighbouring columns then
+# no longer runs side by side down the finger. A cut column brings part of its
+# current along the salicided diffusion (at most about 1 ohm a device), so we cut
+# hard only on the drains. The sources lose only the contacts beside the drain band.
+proc bands {name x y ends upper lower uband lband} {
+    global n pitch finger kind ifinger
     set f $finger($name)
     set end [expr {$f / 2 - 0.15}]
     set diffusion [expr {$kind($name) eq "pmos" ? "pdiff" : "ndiff"}]
@@ -180,6 +189,7 @@ proc bands {name x y ends {upper {-9 9}} {lower {-9 9}}} {
         set cx [expr {$x + ($column - $n($name) / 2.0) * $pitch}]
         set side [expr {($column % 2 == 0) == ($ends eq "upper") ? 1 : -1}]
         lassign [expr {$side > 0 ? $upper : $lower}] from to
+        lassign [expr {$side > 0 ? $uband : $lband}] inner outer
         set from [expr {max(0.165, $from)}]
         set to [expr {min($end, $to)}]
         rect metal2 [expr {$cx - 0.1}] [expr {$y + $side * min($from - 0.045, $outer - 0.75)}] [expr {$cx + 0.1}] [expr {$y + $side * $outer}]
@@ -189,352 +199,343 @@ proc bands {name x y ends {upper {-9 9}} {lower {-9 9}}} {
 
     # a column shared by two fingers carries both their currents
     set column [expr {2 * $ifinger($name)}]
-    set via2 [fit [expr {$outer - $inner - 0.09}]]
-    foreach range [list $upper $lower] {
+    foreach range [list $upper $lower] band [list $uband $lband] {
         lassign $range from to
+        lassign $band inner outer
         set via1 [fit [expr {min($to, $end, $outer - 0.045) - max(0.165, $from)}]]
+        set via2 [fit [expr {$outer - $inner - 0.09}]]
         if {$via1 < [cuts via1 $column] || $via2 < [cuts via2 $column]} {
             error "$name: $via1 via1 and $via2 via2 a column are too few for $column mA"
         }
     }
 }
-set middle [expr {($inner + $outer) / 2}]
-# a band can be widened away from the fingers' centre for a current
-proc upper {x1 x2 y {width 0}} {
-    global inner outer
-    rect metal3 $x1 [expr {$y + $inner}] $x2 [expr {$y + max($outer, $inner + $width)}]
-}
-proc lower {x1 x2 y {width 0}} {
-    global inner outer
-    rect metal3 $x1 [expr {$y - max($outer, $inner + $width)}] $x2 [expr {$y - $inner}]
-}
 
-# band on one side of a row whose current runs linearly from i1 at x1 to i2 at x2,
-# in steps each as wide as the larger current at its ends needs
-proc taper {layer x1 x2 y side i1 i2 {steps 8}} {
-    global inner outer
-    for {set step 0} {$step < $steps} {incr step} {
-        set a [expr {$x1 + ($x2 - $x1) * $step / double($steps)}]
-        set b [expr {$x1 + ($x2 - $x1) * ($step + 1) / double($steps)}]
-        set current [expr {max($i1 + ($i2 - $i1) * $step / double($steps), $i1 + ($i2 - $i1) * ($step + 1) / double($steps))}]
-        set edge [expr {$inner + max($outer - $inner, [span $layer $current])}]
-        rect $layer $a [expr {$y + $side * $inner}] $b [expr {$y + $side * $edge}]
-    }
-}
-
-# via stacks from a band up to metal5, or on to TopMetal1 (top 6), spread over
-# each stretch {x1 x2}. The band collects density mA per um, and the stacks are
-# close enough that each one passes no more than a single TopVia1 cut takes, or
-# that the band between two of them stays within its own limit.
-proc taps {y side density stretches top} {
-    global inner outer limit margin
-    if {$top == 6} {
-        set share [expr {$limit(via5) / $margin}]
-    } else {
-        set share [expr {2 * $limit(metal3) * ($outer - $inner) / $margin}]
-    }
+# Via stacks from a metal3 band {low high} up to TopMetal1, spread over each stretch
+# {x1 x2}. The band collects density mA per um, and the stacks are close enough that
+# each passes no more than one TopVia1 cut takes.
+proc taps {low high density stretches} {
+    global limit margin
+    set share [expr {$limit(via5) / $margin}]
     set reach [expr {$share / $density}]
     set length [expr {max(0.62, 0.41 * ([cuts via3 $share] - 1) + 0.3)}]
-    set low [expr {$y + $side * $inner}]
-    set high [expr {$y + $side * max($outer, $inner + 0.62)}]
+    set top [expr {max($high, $low + 0.62)}]
     foreach {x1 x2} $stretches {
         set count [expr {int(ceil(($x2 - $x1 - $length) / $reach)) + 1}]
         set step [expr {($x2 - $x1 - $length) / max(1, $count - 1)}]
         for {set tap 0} {$tap < $count} {incr tap} {
             set a [expr {$x1 + $tap * $step}]
             set b [expr {$a + $length}]
-            stack 3 5 $a [expr {$y + min($side * $inner, $side * $outer)}] $b [expr {$y + max($side * $inner, $side * $outer)}]
-            rect metal5 $a $low $b $high
-            if {$top == 6} {
-                set middle [expr {($a + $b) / 2}]
-                rect via5 [expr {$middle - 0.31}] $low [expr {$middle + 0.31}] $high
-            }
+            stack 3 5 $a $low $b $high
+            rect metal5 $a $low $b $top
+            set middle [expr {($a + $b) / 2}]
+            rect via5 [expr {$middle - 0.31}] $low [expr {$middle + 0.31}] $top
         }
     }
 }
 
-# gate contact from the strap of a MOS up to metal4
-proc gate {name x y} {
-    global finger up
-    set near [expr {$y + $up($name) * ($finger($name) / 2 + 0.4)}]
-    set far [expr {$y + $up($name) * ($finger($name) / 2 + 0.9)}]
-    stack 2 4 [expr {$x - 0.5}] [expr {min($near, $far)}] [expr {$x + 0.5}] [expr {max($near, $far)}]
-}
-
-# rppd strip with its lower head centred on (x, y); returns the upper head's centre
+# rppd or rsil strip with its lower head centred on (x, y), giving the upper head's centre
 proc res {name x y} {
-    global w l
+    global w l kind
     box [grid $x]um [grid [expr {$y - 0.19}]]um [grid $x]um [grid [expr {$y - 0.19}]]um
-    magic::gencell sg13g2::rppd $name w $w($name) l $l($name) bar 0 guard 0
+    magic::gencell sg13g2::$kind($name) $name w $w($name) l $l($name) bar 0 guard 0
     return [expr {$y + $l($name) + 0.48}]
 }
-# via2 onto a resistor head, with its own metal3 where a narrow band leaves it bare
+# via2 onto a resistor head, with metal3 over it
 proc head {name x y} {
     global w
     rect via2 [expr {$x + 0.12}] [expr {$y - 0.14}] [expr {$x + $w($name) - 0.12}] [expr {$y + 0.14}]
     rect metal3 [expr {$x + 0.07}] [expr {$y - 0.2}] [expr {$x + $w($name) - 0.07}] [expr {$y + 0.2}]
 }
+# metal2 pad on a resistor head, for a pin
+proc pad {name x y} {
+    global w
+    rect metal2 [expr {$x + 0.07}] [expr {$y - 0.6}] [expr {$x + $w($name) - 0.07}] [expr {$y + 0.185}]
+}
 
+# MIM cap with the lower left corner of its Metal5 at (x, y)
 proc cap {name x y} {
     global w l
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     magic::gencell sg13g2::cap_cmim $name w $w($name) l $l($name) wmax 75 lmax 75
 }
-# top plate down to metal5 at x, and on to metal4 unless a metal5 run meets it,
-# under a cap whose metal5 starts at y
-proc topplate {x y {down 1}} {
-    rect metal6 [expr {$x - 1.2}] [expr {$y - 3.4}] [expr {$x + 1.2}] [expr {$y + 2.0}]
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 3.4}] [expr {$x + 0.8}] [expr {$y - 1.0}]
-    rect via5 [expr {$x - 0.5}] [expr {$y - 2.0}] [expr {$x + 0.5}] [expr {$y - 1.2}]
-    if {$down} { drop $x $y }
+# edge {side position} of a cap's Metal5: side n, s, e or w
+proc edge {name x y side} {
+    global w
+    set size [expr {$w($name) + 1.2}]
+    switch $side {
+        n { return [list n [expr {$y + $size}]] }
+        s { return [list s $y] }
+        e { return [list e [expr {$x + $size}]] }
+        w { return [list w $x] }
+    }
 }
-# metal5 at x down to a metal4 tab, below a cap whose metal5 starts at y
-proc drop {x y} {
-    rect metal4 [expr {$x - 0.6}] [expr {$y - 3.4}] [expr {$x + 0.6}] [expr {$y - 2.2}]
-    rect via4 [expr {$x - 0.5}] [expr {$y - 3.2}] [expr {$x + 0.5}] [expr {$y - 2.4}]
+# a rect in the frame of a cap's edge: u along the edge, v out from the Metal5 edge
+proc outward {layer edge u1 v1 u2 v2} {
+    lassign $edge side e
+    switch $side {
+        n { rect $layer $u1 [expr {$e + $v1}] $u2 [expr {$e + $v2}] }
+        s { rect $layer $u1 [expr {$e - $v1}] $u2 [expr {$e - $v2}] }
+        e { rect $layer [expr {$e + $v1}] $u1 [expr {$e + $v2}] $u2 }
+        w { rect $layer [expr {$e - $v1}] $u1 [expr {$e - $v2}] $u2 }
+    }
 }
-# bottom plate down to metal4 at x
-proc bottomplate {x y} {
-    rect metal5 [expr {$x - 0.65}] [expr {$y - 3.4}] [expr {$x + 0.65}] [expr {$y + 0.5}]
-    drop $x $y
+# Tab of one plate at u on an edge, ending in a Metal5 pad and a metal4 drop 2.2 to
+# 3.4 um out. The top plate comes out on TopMetal1 and goes down through TopVia1.
+proc tab {plate edge u} {
+    if {$plate eq "top"} {
+        outward metal6 $edge [expr {$u - 1.2}] -2.0 [expr {$u + 1.2}] 3.4
+        outward metal5 $edge [expr {$u - 0.8}] 1.0 [expr {$u + 0.8}] 3.4
+        outward via5 $edge [expr {$u - 0.5}] 1.2 [expr {$u + 0.5}] 2.0
+    } else {
+        outward metal5 $edge [expr {$u - 0.8}] -0.5 [expr {$u + 0.8}] 3.4
+    }
+    outward metal4 $edge [expr {$u - 0.6}] 2.2 [expr {$u + 0.6}] 3.4
+    outward via4 $edge [expr {$u - 0.5}] 2.4 [expr {$u + 0.5}] 3.2
+}
+# a coupler and its two tabs {net side u}, the bottom plate on the net that bottom() names
+proc coupler {name x y first second} {
+    global bottom
+    cap $name $x $y
+    foreach tabbed [list $first $second] {
+        lassign $tabbed net side u
+        tab [expr {$net eq $bottom($name) ? "bottom" : "top"}] [edge $name $x $y $side] $u
+    }
 }
 
-# height of a gate feed, raised where long fingers would bring the gate strap
-# up to the feed resistor's pad
-proc feedline {device resistor feed} {
-    global finger l
-    return [expr {max($feed, $finger($device) / 2 + $l($resistor) + 2.3)}]
-}
-
-# placement
-set y1 8.0
-set yc [expr {$y1 + 13.0}]
-set h1 [expr {$n(M1) / 2.0 * $pitch + 0.15}]
-# CC3 keeps 3.5 um from its neighbours, because the plate edges couple y and g3
-# to rfin, g2, gb and vdd
-set cc3left 2.5
-set cc3right [expr {$cc3left + $w(CC3) + 1.2}]
-
-# M3 sits under the right edge of CC3, so that g3 drops straight down, and the
-# rest of its row is lined up from there. MB sits in its own n-well between M3
-# and M4, so that its drain joins the s band without passing rfout.
-set x3 [expr {$cc3right - 4.0}]
-set h2 [expr {$n(M2) / 2.0 * $pitch + 0.15}]
+# placement. M2N, M3 and M2N again in the NMOS row at y = 0, so that their ratio has a
+# common centroid, and M2P above them with the drains of both rows facing.
+set rowgap 1.0
+set h2n [expr {$n(M2NA) / 2.0 * $pitch + 0.15}]
 set h3 [expr {$n(M3) / 2.0 * $pitch + 0.15}]
-set h4 [expr {$n(M4) / 2.0 * $pitch + 0.15}]
-set hb [expr {$n(MB) / 2.0 * $pitch + 0.15}]
-set x2 [expr {$x3 - $h3 - 1.0 - $h2}]
-set xb [expr {$x3 + $h3 + 2.5 + $hb}]
-# RBD's supply crosses the row between MB and M4 on metal4
-set dropleft [expr {$xb + $hb + 0.6}]
-set dropright [expr {$dropleft + max(1.0, [span metal4 $amps(MB)])}]
-set x4 [expr {max($xb + $hb + 2.5, $dropright + 0.6) + $h4}]
-set rbleft [expr {-$h1 - 1.5 - $w(RB)}]
-set xg2 [expr {min($rbleft - 3.5, $x2 - $h2 - 0.9)}]
-set spinewidth [expr {max(3.0, [span metal5 [expr {$amps(M1) + $amps(M2) + $amps(M3)}]])}]
-set spine [expr {$xg2 - 5.5 - $spinewidth}]
-set m4right [expr {$x4 + $h4}]
-set rlleft [expr {$m4right + 3.0}]
+set hp [expr {$n(M2P) / 2.0 * $pitch + 0.15}]
+set h1 [expr {$n(M1) / 2.0 * $pitch + 0.15}]
+set x2 [expr {$h3 + $rowgap + $h2n}]
+set rowend [expr {$x2 + $h2n}]
+# M2P's n-well clears the N+ of the NMOS row by the 0.31 um of NW.d
+set yp 3.3
+set drainband {0.75 1.45}
+set sheet [list 0.75 [expr {$yp - 0.75}]]
+
+# transistors. The gate straps face away from rfout, so the NMOS gates come out below
+# and M2P's above. The two M2N halves are one cell to Magic and must take the same
+# contact cuts.
+mos M2NA -$x2 0 -1
+mos M3 0 0 -1
+mos M2NB $x2 0 -1
+mos M2P 0 $yp 1
+set drain {0.4 1.05}
+set source {-0.35 9}
+bands M2NA -$x2 0 lower $drain $source $drainband {0.4 1.115}
+bands M3 0 0 lower {0.4 0.9} $source $drainband {0.4 0.965}
+bands M2NB $x2 0 lower $drain $source $drainband {0.4 1.115}
+bands M2P 0 $yp upper $source $drain {0.4 1.115} $drainband
+
+# rfout: one metal3 sheet over both drain bands, out to R_L's lower head. M2P's current
+# crosses straight down to M2N, so the sheet only carries R_L's current sideways, and it
+# runs full height along the head because that current enters along it.
+set rlleft [expr {$rowend + 2.3}]
 set rlright [expr {$rlleft + $w(RL)}]
+set rlhead [expr {[lindex $sheet 0] / 2 + [lindex $sheet 1] / 2}]
+rect metal3 -$rowend [lindex $sheet 0] $rowend [lindex $sheet 1]
+rect metal3 $rowend [lindex $sheet 0] $rlright [lindex $sheet 1]
+carries rfout metal3 [expr {[lindex $sheet 1] - [lindex $sheet 0]}] $amps(RL)
+set rltop [res RL $rlleft $rlhead]
+head RL $rlleft $rlhead
+pin rfout metal3 [expr {$rowend - 0.5}] [expr {[lindex $sheet 0] + 0.3}]
 
-# transistors. M2's gate strap goes below, beside its vss columns, because M2's
-# gain multiplies any coupling from g2 to s at the input.
-mos M1 0 $y1
-mos M2 $x2 0 -1
-mos M3 $x3 0
-mos MB $xb 0
-mos M4 $x4 0
-bands M1 0 $y1 lower {0.4 1.05}
-bands M2 $x2 0 lower {0.4 1.05} {-0.35 9}
-bands M3 $x3 0 lower {0.4 1.05} {-0.35 9}
-bands MB $xb 0 upper {0.45 1.6} {0.45 9}
-bands M4 $x4 0 upper {0.4 1.05} {0.45 9}
-
-# caps, bottom plates at yc
-set cc2left [expr {-1.0 - $w(CC2) - 1.2}]
-set cg1left [expr {$cc2left - 2.0 - $w(CG1) - 1.2}]
-set cgbleft [expr {$cc3right + 3.5}]
-set cg4left [expr {$cgbleft + $w(CGB) + 1.2 + 2.0}]
-set cg4right [expr {$cg4left + $w(CG4) + 1.2}]
-set strap [expr {max($rlright + 1.5, $cg4right + 1.0)}]
-cap CG1 $cg1left $yc
-cap CC2 $cc2left $yc
-cap CC3 $cc3left $yc
-cap CGB $cgbleft $yc
-cap CG4 $cg4left $yc
-
-# X: M1 sources, RB, top plate of CC2
-lower $rbleft $h1 $y1 [span metal3 $amps(M1)]
-set rbtop [res RB $rbleft [expr {$y1 - 0.61}]]
-head RB $rbleft [expr {$y1 - 0.61}]
-rect metal5 [expr {-$h1 - 1.4}] [expr {$y1 - $outer}] [expr {-$h1 - 0.1}] [expr {$yc - 1.0}]
-stack 3 5 [expr {-$h1 - 1.4}] [expr {$y1 - $outer}] [expr {-$h1 - 0.1}] [expr {$y1 - $inner}]
-topplate [expr {-$h1 - 0.75}] $yc 0
-pin rfin metal3 [expr {$rbleft + 1.0}] [expr {$y1 - $middle}]
-
-# Y: M1 drains, RD, top plate of CC3
-set rdleft [expr {$h1 + 1.5}]
-upper [expr {-$h1}] [expr {$rdleft + $w(RD)}] $y1 [span metal3 $amps(M1)]
-set rdtop [res RD $rdleft [expr {$y1 + 0.61}]]
-head RD $rdleft [expr {$y1 + 0.61}]
-rect metal5 [expr {$h1 + 0.1}] [expr {$y1 + $inner}] [expr {$h1 + 1.4}] [expr {$yc - 1.0}]
-stack 3 5 [expr {$h1 + 0.1}] [expr {$y1 + $inner}] [expr {$h1 + 1.4}] [expr {$y1 + $outer}]
-topplate [expr {$h1 + 0.75}] $yc 0
-pin y metal3 [expr {$h1 + 0.75}] [expr {$y1 + $middle}]
-
-# S: drains of M2, M3 and MB, source of M4
-upper [expr {$x2 - $h2}] $m4right 0
-pin s metal3 [expr {$x3 + $h3 + 1.25}] $middle
-
-# The band alone cannot carry the current that MB and M4 hand over to M2 and M3,
-# so a TopMetal1 strap above it runs the length of the row. TopMetal1 lies far
-# above the substrate and keeps s narrow.
-set density 0.0
-foreach name {M2 M3 MB M4} {
-    set density [expr {max($density, $ifinger($name) / $pitch)}]
+# vss: NMOS sources up to a TopMetal1 strap, substrate ties at both row ends
+set tiex [expr {$rowend + 0.9}]
+rect metal3 -$tiex -0.4 $tiex -1.115
+foreach side {-1 1} {
+    tie [expr {$side * $tiex}] -1.2 0.3
+    stack 1 3 [expr {$side * $tiex - 0.15}] -1.115 [expr {$side * $tiex + 0.15}] -0.4
 }
-taps 0 1 $density [list [expr {$x2 - $h2}] [expr {$dropleft - 0.3}] [expr {$dropright + 0.3}] $m4right] 6
-rect metal6 [expr {$x2 - $h2}] [expr {$inner - 0.51}] $m4right [expr {$inner + 1.13}]
+set vssstrap {-0.05 -2.6}
+taps -1.115 -0.4 [expr {$ifinger(M2NA) / $pitch}] [list -$rowend $rowend]
 
-# sb: MB sources, its n-well tap and RBD below the well
-set tapb [expr {-$finger(MB) / 2.0 - 1.0}]
-set wellleft [expr {$xb - $hb - 0.6}]
-set wellright [expr {$xb + $hb + 0.6}]
-rect nwell $wellleft [expr {$tapb - 0.8}] $wellright [expr {$finger(MB) / 2.0 + 1.0}]
-tie [expr {$xb - $hb + 0.3}] [expr {$xb + $hb - 0.3}] $tapb nsd nsc
-set rbdleft [expr {$xb - $w(RBD) / 2.0}]
-set rbdright [expr {$rbdleft + $w(RBD)}]
-set rbdlow [expr {$tapb - 4.5}]
-set rbdtop [res RBD $rbdleft $rbdlow]
-head RBD $rbdleft $rbdtop
-rect metal3 $rbdleft [expr {$rbdtop - 0.25}] $rbdright -$inner
-set outside [expr {$amps(MB) * ($rbdleft - $xb + $hb) / (2 * $hb)}]
-taper metal3 [expr {$xb - $hb}] $rbdleft 0 -1 0 $outside 4
-taper metal3 [expr {$xb + $hb}] $rbdright 0 -1 0 $outside 4
-stack 1 3 [expr {$xb - 2.0}] [expr {$tapb - 0.15}] [expr {$xb + 2.0}] [expr {$tapb + 0.15}]
-
-# rfout: M4 drains and RL
-taper metal3 [expr {$x4 - $h4}] $m4right 0 -1 0 $amps(M4)
-lower $m4right $rlright 0 [span metal3 $amps(M4)]
-set rltop [res RL $rlleft -0.61]
-head RL $rlleft -0.61
-pin rfout metal3 [expr {$rlleft - 0.75}] -$middle
-
-# vss: bands of M2 and M3, ties, RB, bypass bottom plates, all met on the spine.
-# The row tie stops short of MB's n-well.
-set tie1 [expr {$y1 - $finger(M1) / 2 - 0.75}]
-set tie2 0.0
-foreach name {M2 M3 M4} {
-    set clear [expr {$up($name) > 0 ? 0.75 : 1.6}]
-    set tie2 [expr {min($tie2, -$finger($name) / 2.0 - $clear)}]
+# vdd: M2P's sources up to a TopMetal1 strap, n-well taps at both ends
+set wellx [expr {$hp + 0.75}]
+rect nwell [expr {-$wellx - 0.5}] [expr {$yp - 1.56}] [expr {$wellx + 0.5}] [expr {$yp + 1.56}]
+rect metal3 [expr {-$wellx - 0.3}] [expr {$yp + 0.4}] [expr {$wellx + 0.3}] [expr {$yp + 1.115}]
+foreach side {-1 1} {
+    tie [expr {$side * $wellx}] [expr {$yp - 0.3}] [expr {$yp + 1.0}] nsd nsc
+    stack 1 3 [expr {$side * $wellx - 0.15}] [expr {$yp + 0.4}] [expr {$side * $wellx + 0.15}] [expr {$yp + 1.0}]
 }
-lower $spine [expr {$x3 + $h3}] 0
-tie $spine $h1 $tie1
-tie $spine [expr {$wellleft - 1.2}] $tie2
-tie [expr {$wellright + 1.2}] [expr {$strap + 2.0}] $tie2
-set spineright [expr {$spine + $spinewidth}]
-rect metal5 $spine [expr {$tie2 - 0.3}] $spineright [expr {$yc - 3.6}]
-stack 1 5 $spine [expr {$tie2 - 0.3}] $spineright [expr {$tie2 + 0.3}]
-stack 1 5 $spine [expr {$tie1 - 0.3}] $spineright [expr {$tie1 + 0.3}]
-stack 3 5 $spine -$outer $spineright -$inner
-set rbhalf [expr {max(0.25, [span metal3 $amps(M1)] / 2)}]
-rect metal3 $spine [expr {$rbtop - $rbhalf}] [expr {$rbleft + $w(RB)}] [expr {$rbtop + $rbhalf}]
+set vddstrap [list [expr {$yp + 0.05}] [expr {$yp + 2.4}]]
+taps [expr {$yp + 0.4}] [expr {$yp + 1.115}] [expr {$ifinger(M2P) / $pitch}] [list -$hp $hp]
+
+# g2pi: the gate stopper sits right on M2P's gate strap
+set rsbottom [expr {$yp + 2.7}]
+set rstop [res RS2P -1.0 [expr {$rsbottom + 0.3}]]
+rect metal2 -0.9 [expr {$yp + 2.1}] 0.9 [expr {$rsbottom + 0.35}]
+set g2p [expr {$rsbottom + 3.5}]
+
+# couplers: CC2N and CC3 below the NMOS row, CC2P above M2P. The rfin tabs of CC2N and
+# CC2P line up above and below M1.
+set capgap 2.0
+set lowcaps -9.0
+set x3left [expr {-$w(CC3) / 2.0 - 0.6}]
+set x2nleft [expr {$x3left - $capgap - $w(CC2N) - 1.2}]
+set y2nbottom [expr {$lowcaps - $w(CC2N) - 1.2}]
+set y3bottom [expr {$lowcaps - $w(CC3) - 1.2}]
+set x2pright 2.0
+set x2pleft [expr {$x2pright - $w(CC2P) - 1.2}]
+set y2p [expr {$g2p + 3.1}]
+set xtab [expr {$x2pleft + 1.8}]
+set g2ntab [expr {$x2nleft + $w(CC2N) + 1.2 - 1.9}]
+coupler CC2N $x2nleft $y2nbottom [list rfin n $xtab] [list g2n n $g2ntab]
+coupler CC2P $x2pleft $y2p [list rfin s $xtab] [list g2p s 0]
+coupler CC3 $x3left $y3bottom [list y n [expr {$x3left + 1.6}]] [list g3 n 0]
+
+# g2p
+stack 2 4 -0.6 [expr {$g2p - 0.3}] 0.6 [expr {$y2p - 2.2}]
+set rg2pleft [expr {$x2pright + 0.8}]
+set rg2ptop [res RG2P $rg2pleft $g2p]
+rect metal2 -0.9 [expr {$g2p - 0.2}] [expr {$rg2pleft + $w(RG2P) - 0.07}] [expr {$g2p + 0.2}]
+pad RG2P $rg2pleft $rg2ptop
+pin vbp metal2 [expr {$rg2pleft + 0.25}] [expr {$rg2ptop - 0.3}]
+
+# g2n: both halves' straps down to a metal4 bridge
+set bridge {-4.6 -3.6}
+foreach x [list -$x2 $x2] {
+    rect metal2 [expr {$x - 0.5}] -2.1 [expr {$x + 0.5}] [lindex $bridge 0]
+    stack 2 4 [expr {$x - 0.5}] [lindex $bridge 0] [expr {$x + 0.5}] [lindex $bridge 1]
+}
+set rg2nleft [expr {$w(CC3) / 2.0 + 0.6 + 1.4}]
+set rg2nhead [expr {[lindex $bridge 0] + 0.4}]
+set rg2nfoot [expr {$rg2nhead - $l(RG2N) - 0.48}]
+res RG2N $rg2nleft $rg2nfoot
+rect metal4 [expr {$g2ntab - 0.6}] [expr {$lowcaps + 2.2}] [expr {$g2ntab + 0.6}] [lindex $bridge 1]
+rect metal4 [expr {$g2ntab - 0.6}] [expr {[lindex $bridge 0] + 0.3}] [expr {$rg2nleft + $w(RG2N)}] [expr {[lindex $bridge 1] - 0.3}]
+stack 2 4 $rg2nleft [expr {$rg2nhead - 0.3}] [expr {$rg2nleft + $w(RG2N)}] [lindex $bridge 1]
+pad RG2N $rg2nleft $rg2nfoot
+pin vb2 metal2 [expr {$rg2nleft + 0.25}] [expr {$rg2nfoot - 0.3}]
+
+# g3
+set g3run [list [expr {$lowcaps + 2.2}] [expr {$lowcaps + 3.4}]]
+rect metal2 -0.5 -1.95 0.5 [lindex $g3run 0]
+stack 2 4 -0.5 [lindex $g3run 0] 0.5 [lindex $g3run 1]
+set rg3left [expr {$rg2nleft + $w(RG2N) + 1.0}]
+set rg3head [expr {[lindex $g3run 0] + 0.4}]
+set rg3foot [expr {$rg3head - $l(RG3) - 0.48}]
+res RG3 $rg3left $rg3foot
+rect metal4 0 [expr {[lindex $g3run 0] + 0.4}] [expr {$rg3left + $w(RG3)}] [expr {[lindex $g3run 1] - 0.4}]
+stack 2 4 $rg3left [expr {$rg3head - 0.3}] [expr {$rg3left + $w(RG3)}] [lindex $g3run 1]
+pad RG3 $rg3left $rg3foot
+pin vb3 metal2 [expr {$rg3left + 0.25}] [expr {$rg3foot - 0.3}]
+
+# M1 left of the output rows, gate strap below
+set y1 1.5
+set x1 [expr {-$rowend - 10.8}]
+mos M1 $x1 $y1 -1
+bands M1 $x1 $y1 lower {0.4 0.85} $source {0.55 1.25} {0.55 0.865}
+set m1left [expr {$x1 - $h1}]
+set m1right [expr {$x1 + $h1}]
+
+# rfin: M1's sources, a Metal5 run between the couplers' tabs, RB
+set xrun [list [expr {$xtab - 0.8}] [expr {$xtab + 0.8}]]
+rect metal3 [lindex $xrun 0] [expr {$y1 - 0.55}] $m1right [expr {$y1 - 1.2}]
+stack 3 5 [lindex $xrun 0] [expr {$y1 - 1.2}] [lindex $xrun 1] [expr {$y1 - 0.55}]
+rect metal5 [lindex $xrun 0] [expr {$lowcaps + 3.4}] [lindex $xrun 1] [expr {$y2p - 3.4}]
+carries "M1 sources" metal3 0.65 $amps(M1)
+carries "M1 drains" metal3 0.7 $amps(M1)
+set rbright [expr {[lindex $xrun 0] - 0.7}]
+set rbleft [expr {$rbright - $w(RB)}]
+set rbfoot -1.9
+set rbtop [res RB $rbleft $rbfoot]
 head RB $rbleft $rbtop
-stack 3 5 $spine [expr {$rbtop - $rbhalf}] $spineright [expr {$rbtop + $rbhalf}]
-set cg1right [expr {$cc2left - 2.0}]
-rect metal5 [expr {$cg1right - 1.7}] [expr {$yc - 6.0}] [expr {$cg1right - 0.5}] [expr {$yc + 0.5}]
-rect metal5 [expr {$cg1right - 1.7}] [expr {$yc - 6.0}] $spineright [expr {$yc - 4.5}]
+rect metal3 $rbleft [expr {$rbtop - 0.3}] [lindex $xrun 1] [expr {$rbtop + 0.3}]
+stack 3 5 [lindex $xrun 0] [expr {$rbtop - 0.3}] [lindex $xrun 1] [expr {$rbtop + 0.3}]
+pin rfin metal5 $xtab [expr {$y1 + 3.0}]
 
-# M2 and M3 sink more current than their band can take to the spine, so stacks
-# from the band feed a metal5 strap that widens below the row
-taps 0 -1 [expr {max($ifinger(M2), $ifinger(M3)) / $pitch}] [list [expr {$x2 - $h2}] [expr {$x3 + $h3}]] 5
-set sinks [expr {$amps(M2) + $amps(M3)}]
-taper metal5 [expr {$x3 + $h3}] [expr {$x3 - $h3}] 0 -1 0 $amps(M3) 4
-taper metal5 [expr {$x3 - $h3}] [expr {$x2 + $h2}] 0 -1 $amps(M3) $amps(M3) 1
-taper metal5 [expr {$x2 + $h2}] [expr {$x2 - $h2}] 0 -1 $amps(M3) $sinks
-taper metal5 [expr {$x2 - $h2}] $spine 0 -1 $sinks $sinks 1
-rect metal5 $cg4right [expr {$yc + 1.0}] [expr {$strap + 2.0}] [expr {$yc + 4.0}]
-rect metal5 $strap [expr {$tie2 - 0.3}] [expr {$strap + 2.0}] [expr {$yc + 4.0}]
-stack 1 5 $strap [expr {$tie2 - 0.3}] [expr {$strap + 2.0}] [expr {$tie2 + 0.3}]
-pin vss metal5 [expr {$spine + 1.5}] 4.0
+# y: M1's drains, RD, a Metal5 run down to CC3
+set ytab [expr {$x3left + 1.6}]
+set rdleft [expr {$m1right - $w(RD) - 0.3}]
+set rdfoot [expr {$y1 + 1.8}]
+rect metal3 $m1left [expr {$y1 + 0.55}] [expr {$m1right + 2.4}] [expr {$y1 + 1.25}]
+rect metal3 $rdleft [expr {$y1 + 1.25}] [expr {$rdleft + $w(RD)}] $rdfoot
+set rdtop [res RD $rdleft $rdfoot]
+head RD $rdleft $rdfoot
+set ydrop [list [expr {$m1right + 0.8}] [expr {$m1right + 2.4}]]
+stack 3 5 [lindex $ydrop 0] [expr {$y1 + 0.55}] [lindex $ydrop 1] [expr {$y1 + 1.25}]
+rect metal5 [lindex $ydrop 0] -3.4 [lindex $ydrop 1] [expr {$y1 + 1.25}]
+rect metal5 [lindex $ydrop 0] -3.4 [expr {$ytab + 0.8}] -2.6
+rect metal5 [expr {$ytab - 0.8}] -3.4 [expr {$ytab + 0.8}] [expr {$lowcaps + 3.4}]
 
-# vdd: tops of RD and RL, bottom of RBD, bottom plate of CGB. The rail keeps
-# above the highest gate feed.
-set gfeed 14.0
-set vdd [expr {$y1 + 7.5}]
-foreach {device resistor} {M3 RG3 MB RGB M4 RG4} {
-    set vdd [expr {max($vdd, [feedline $device $resistor $gfeed] + 0.45)}]
-}
-set railtop [expr {$vdd + max(1.5, [span metal3 [expr {$amps(M1) + $amps(MB)}]])}]
-rect metal3 $rdleft [expr {$rdtop - 0.25}] [expr {$rdleft + $w(RD)}] $railtop
+# g1: CG1 and RG1 beyond RB
+set cg1right [expr {$rbleft - 4.0}]
+set cg1left [expr {$cg1right - $w(CG1) - 1.2}]
+set cg1bottom -5.0
+set g1tab 6.0
+cap CG1 $cg1left $cg1bottom
+tab top [edge CG1 $cg1left $cg1bottom e] $g1tab
+tab bottom [edge CG1 $cg1left $cg1bottom e] -1.5
+set gx [expr {$m1left + 0.8}]
+stack 2 4 [expr {$gx - 0.5}] [expr {$y1 - 1.9}] [expr {$gx + 0.5}] [expr {$y1 - 1.45}]
+rect metal4 [expr {$gx - 0.5}] [expr {$y1 - 1.9}] [expr {$gx + 0.5}] [expr {$g1tab + 0.6}]
+rect metal4 [expr {$cg1right + 2.2}] [expr {$g1tab - 0.6}] [expr {$gx + 0.5}] [expr {$g1tab + 0.6}]
+set rg1left [expr {$cg1right + 2.3}]
+set rg1top [res RG1 $rg1left [expr {$g1tab + 1.0}]]
+stack 2 4 $rg1left [expr {$g1tab + 0.6}] [expr {$rg1left + $w(RG1)}] [expr {$g1tab + 1.2}]
+pad RG1 $rg1left $rg1top
+pin vg1 metal2 [expr {$rg1left + 0.25}] [expr {$rg1top - 0.3}]
+
+# M1's substrate tie, RB and CG1 to vss
+set m1tie [expr {$m1left - 0.85}]
+tie $m1tie [expr {$y1 - 1.0}] [expr {$y1 + 1.0}]
+rect metal1 [expr {$m1tie - 0.15}] -1.6 [expr {$m1tie + 0.15}] $y1
+stack 1 5 [expr {$m1tie - 0.35}] -2.0 [expr {$m1tie + 0.35}] -1.3
+rect via5 [expr {$m1tie - 0.35}] -2.0 [expr {$m1tie + 0.35}] -1.3
+head RB $rbleft $rbfoot
+rect metal3 $rbleft [expr {$rbfoot - 0.3}] $rbright [expr {$rbfoot + 0.3}]
+riser [expr {$rbleft - 1.2}] -2.1 [expr {$rbleft + 1.0}] -0.8
+rect metal5 [expr {$cg1right}] -2.3 $rbleft -0.7
+
+# vss strap from CG1 to the decoupling block, where it drops to the bottom plates. The
+# decoupling's TopMetal1 is vdd.
+set decleft [expr {$rlright + 4.0}]
+rect metal6 [expr {$rbleft - 1.65}] [lindex $vssstrap 1] [expr {$decleft - 2.0}] [lindex $vssstrap 0]
+set vssamps [expr {$amps(M1) + $amps(M2NA) + $amps(M2NB) + $amps(M3)}]
+carries vss metal6 [expr {[lindex $vssstrap 0] - [lindex $vssstrap 1]}] $vssamps
+set droplength [expr {ceil([cuts via5 $vssamps] / 2.0) * 0.84 - 0.2}]
+set dropright [expr {$decleft - 2.5}]
+set dropleft [expr {$dropright - $droplength}]
+riser $dropleft [expr {[lindex $vssstrap 1] + 0.45}] $dropright [expr {[lindex $vssstrap 0] - 0.45}]
+rect metal5 $dropleft [expr {[lindex $vssstrap 0] - [span metal5 $vssamps] - 0.3}] [expr {$decleft + 1.0}] [lindex $vssstrap 0]
+
+# vdd: RD, RL and the decoupling's top plates
+carries vdd metal6 [expr {[lindex $vddstrap 1] - [lindex $vddstrap 0]}] [expr {$amps(M2P) + $amps(M1) + $amps(RL)}]
+rect metal6 [expr {$rdleft - 0.45}] [lindex $vddstrap 0] [expr {$decleft + 1.0}] [lindex $vddstrap 1]
 head RD $rdleft $rdtop
-rect metal3 $rlleft [expr {$rltop - 0.25}] $rlright $railtop
+riser $rdleft [expr {$rdtop - 0.2}] [expr {$rdleft + $w(RD)}] [expr {$rdtop + 0.7}]
+rect metal6 [expr {$rdleft - 0.45}] [lindex $vddstrap 0] [expr {$rdleft + $w(RD) + 0.45}] [expr {$rdtop + 1.15}]
 head RL $rlleft $rltop
-rect metal3 $rdleft $vdd $rlright $railtop
-pin vdd metal3 [expr {$rlleft + 1.0}] [expr {$vdd + 0.75}]
-head RBD $rbdleft $rbdlow
-set rbdfoot [expr {$rbdlow + 0.25 - max(0.5, [span metal4 $amps(MB)])}]
-stack 3 4 $rbdleft $rbdfoot $dropright [expr {$rbdlow + 0.25}]
-rect metal4 $dropleft $rbdfoot $dropright $railtop
-stack 3 4 $dropleft $vdd $dropright $railtop
-stack 3 5 $dropleft $vdd [expr {$dropleft + 1.0}] $railtop
-rect metal5 $dropleft $vdd [expr {$dropleft + 1.0}] [expr {$yc + 0.5}]
+riser $rlleft [expr {$rltop - 0.2}] $rlright [expr {$rltop + 0.7}]
+rect metal6 [expr {$rlleft - 0.45}] [lindex $vddstrap 0] [expr {$rlright + 0.45}] [expr {$rltop + 1.15}]
 
-# g1: M1 gate up to the metal3 run under the caps, CG1 and RG1
-set g1run [expr {$yc - 2.0}]
-gate M1 0 $y1
-rect metal4 -0.5 [expr {$y1 + $finger(M1) / 2 + 0.4}] 0.5 [expr {$g1run + 0.5}]
-stack 3 4 -0.5 [expr {$g1run - 0.5}] 0.5 [expr {$g1run + 0.5}]
-set xg1 [expr {$cg1right - 3.8}]
-topplate $xg1 $yc
-rect metal4 [expr {$xg1 - 0.5}] [expr {$yc - 3.4}] [expr {$xg1 + 0.5}] [expr {$g1run + 0.5}]
-stack 3 4 [expr {$xg1 - 0.5}] [expr {$g1run - 0.5}] [expr {$xg1 + 0.5}] [expr {$g1run + 0.5}]
-set rg1left [expr {$xg1 - 3.0}]
-res RG1 $rg1left [expr {$g1run - $l(RG1) - 0.48}]
-rect metal3 $rg1left [expr {$g1run - 0.5}] 0.5 [expr {$g1run + 0.5}]
-head RG1 $rg1left $g1run
-rect metal2 [expr {$rg1left + 0.07}] [expr {$g1run - 0.185}] [expr {$rg1left + $w(RG1) - 0.07}] [expr {$g1run + 0.6}]
-pad RG1 $rg1left [expr {$g1run - $l(RG1) - 0.48}]
-pin vg1 metal2 [expr {$rg1left + 0.25}] [expr {$g1run - $l(RG1) - 0.78}]
-
-# g2: CC2 bottom plate down to the M2 gate strap, RG2 beside the spine
-bottomplate $xg2 $yc
-rect metal4 [expr {$xg2 - 0.5}] [expr {-$finger(M2) / 2 - 0.9}] [expr {$xg2 + 0.5}] [expr {$yc - 2.2}]
-rect metal2 [expr {$xg2 - 0.8}] [expr {-$finger(M2) / 2 - 0.075}] [expr {$x2 - $h2 + 0.5}] [expr {-$finger(M2) / 2 - 0.9}]
-gate M2 $xg2 0
-set rg2left [expr {$spine - 3.5}]
-res RG2 $rg2left [expr {$gfeed - $l(RG2) - 0.48}]
-rect metal2 $rg2left [expr {$gfeed - 0.185}] [expr {$xg2 + 0.5}] [expr {$gfeed + 0.185}]
-stack 2 4 [expr {$xg2 - 0.5}] [expr {$gfeed - 0.185}] [expr {$xg2 + 0.5}] [expr {$gfeed + 0.185}]
-pad RG2 $rg2left [expr {$gfeed - $l(RG2) - 0.48}]
-pin vb2 metal2 [expr {$rg2left + 0.25}] [expr {$gfeed - $l(RG2) - 0.78}]
-
-# gate strap of a device up to the plate above it, and its feed resistor out to a pin
-proc gatefeed {device resistor port x feed} {
-    global finger l yc
-    set feed [feedline $device $resistor $feed]
-    gate $device $x 0
-    rect metal4 [expr {$x - 0.5}] [expr {$finger($device) / 2 + 0.4}] [expr {$x + 0.5}] [expr {$yc - 2.2}]
-    set left [expr {$x + 2.3}]
-    res $resistor $left [expr {$feed - $l($resistor) - 0.48}]
-    rect metal2 [expr {$x - 0.5}] [expr {$feed - 0.185}] [expr {$left + 0.5}] [expr {$feed + 0.185}]
-    stack 2 4 [expr {$x - 0.5}] [expr {$feed - 0.185}] [expr {$x + 0.5}] [expr {$feed + 0.185}]
-    pad $resistor $left [expr {$feed - $l($resistor) - 0.48}]
-    pin $port metal2 [expr {$left + 0.25}] [expr {$feed - $l($resistor) - 0.78}]
+# decoupling: two rows of five plates
+set decpitch [expr {$w(CDEC) + 1.2 + 2.0}]
+set decrows [list [expr {-2.0 - $w(CDEC) - 1.2}] 1.0]
+set index 0
+foreach y $decrows {
+    for {set column 0} {$column < 5} {incr column} {
+        incr index
+        set w(CDEC$index) $w(CDEC)
+        set l(CDEC$index) $l(CDEC)
+        cap CDEC$index [expr {$decleft + $column * $decpitch}] $y
+    }
 }
-
-# g3: CC3 bottom plate down to the M3 gate strap
-bottomplate $x3 $yc
-gatefeed M3 RG3 vb3 $x3 $gfeed
-
-# gb: CGB top plate down to the MB gate strap
-topplate $xb $yc
-gatefeed MB RGB vbb $xb $gfeed
-
-# g4: CG4 top plate down to the M4 gate strap, tapped under CG4
-set xg4 [expr {$cg4left + 3.0}]
-topplate $xg4 $yc
-gatefeed M4 RG4 vb4 $xg4 $gfeed
+set decright [expr {$decleft + 5 * $decpitch - 2.0}]
+set dectop [expr {[lindex $decrows 1] + $w(CDEC) + 1.2}]
+set decbottom [lindex $decrows 0]
+rect metal5 $decleft $decbottom $decright $dectop
+for {set column 0} {$column < 5} {incr column} {
+    set middle [expr {$decleft + $column * $decpitch + ($w(CDEC) + 1.2) / 2}]
+    rect metal6 [expr {$middle - 5.0}] [expr {$decbottom + 1.0}] [expr {$middle + 5.0}] [expr {$dectop - 1.0}]
+}
+rect metal6 [expr {$decleft + 1.0}] -10.0 [expr {$decright - 1.0}] 10.0
+pin vdd metal6 [expr {$decleft - 1.0}] [expr {([lindex $vddstrap 0] + [lindex $vddstrap 1]) / 2}]
+pin vss metal5 [expr {$decleft - 1.0}] [expr {([lindex $vssstrap 0] + [lindex $vssstrap 1]) / 2}]
 
 # output
 select top cell
