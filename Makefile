@@ -68,31 +68,36 @@ layout-caps:
 clean:
 	rm -rf build
 
-# doc/datasheet.md and the README's results table: the spec check of both configurations, the
-# same benches on the schematics, the pad and curve benches at every corner, then the generator.
-# signoff run and signoff sim exit 1 on a missed row, so only a run that left no report or no
-# values stops here; the generator judges the rest. The schematic runs leave out the model bench,
-# whose row is judged on the model alone.
+# doc/datasheet.md and the README's results table. Each line of build/datasheet/commands.txt is
+# one signoff sim of one bench at one corner: the benches of the rows on the drawn core and on the
+# schematics, and the supply, model, pad and curve benches on the drawn core. signoff sim exits 1
+# on a missed row, so the runs go on, and the generator fails on a run that left no figure.
+# DATASHEET_DRAWN=--schematic stands the schematics in for the core where it is not drawn.
 DATASHEET_CORNERS := typical slow slow_cold fast fast_hot
-DATASHEET_SCHEMATIC_BENCHES := ac noise tran sparam mc iip3 supply loop
+DATASHEET_DRAWN ?=
 DATASHEET_JOBS ?= 3
 .PHONY: datasheet
 datasheet: netlists layout model-records
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) tools/datasheet.py --record-tree
-	@for config in lna lna_core; do \
-		signoff run signoff/$$config.toml --only spec -j $(DATASHEET_JOBS) --out build/datasheet/$$config || \
-			test -f build/datasheet/$$config/report.json || exit 1; \
-	done
-	@signoff sim signoff/lna.toml $(DATASHEET_SCHEMATIC_BENCHES) --schematic -j $(DATASHEET_JOBS) \
-		--out build/datasheet/lna_schematic || test -f build/datasheet/lna_schematic/spec/values.csv || exit 1
-	@signoff sim signoff/lna_core.toml ac --schematic -j $(DATASHEET_JOBS) \
-		--out build/datasheet/lna_core_schematic || test -f build/datasheet/lna_core_schematic/spec/values.csv || exit 1
-	@for corner in $(DATASHEET_CORNERS); do \
-		signoff sim tools/datasheet.toml pad --corner $$corner --at cpad_ff=0,50,100 -j $(DATASHEET_JOBS) \
-			--out build/datasheet/pad/$$corner || exit 1; \
-		signoff sim tools/datasheet.toml curves --corner $$corner -j 1 --out build/datasheet/curves/$$corner || exit 1; \
-	done
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	@{ for netlist in "$(DATASHEET_DRAWN)" --schematic; do \
+		echo signoff sim signoff/lna.toml iip3 --corner typical $$netlist -j 1 --out build/datasheet/lna/iip3/typical$$netlist; \
+		echo signoff sim signoff/lna.toml mc --corner slow $$netlist -j 1 --out build/datasheet/lna/mc/slow$$netlist; \
+	done; \
+	for corner in $(DATASHEET_CORNERS); do \
+		for netlist in "$(DATASHEET_DRAWN)" --schematic; do \
+			for bench in ac noise tran sparam loop; do \
+				echo signoff sim signoff/lna.toml $$bench --corner $$corner $$netlist -j 1 --out build/datasheet/lna/$$bench/$$corner$$netlist; \
+			done; \
+			echo signoff sim signoff/lna_core.toml ac --corner $$corner $$netlist -j 1 --out build/datasheet/lna_core/ac/$$corner$$netlist; \
+		done; \
+		for bench in model supply; do \
+			echo signoff sim signoff/lna.toml $$bench --corner $$corner $(DATASHEET_DRAWN) -j 1 --out build/datasheet/lna/$$bench/$$corner; \
+		done; \
+		echo signoff sim tools/datasheet.toml pad --corner $$corner --at cpad_ff=0,50,100 $(DATASHEET_DRAWN) -j 1 --out build/datasheet/pad/$$corner; \
+		echo signoff sim tools/datasheet.toml curves --corner $$corner $(DATASHEET_DRAWN) -j 1 --out build/datasheet/curves/$$corner; \
+	done; } | awk '!seen[$$0]++' > build/datasheet/commands.txt
+	xargs -P $(DATASHEET_JOBS) -I{} sh -c '{} > /dev/null || true' < build/datasheet/commands.txt
 	$(PYTHON) tools/datasheet.py
 
 # our own measurement of the kit's rules LU.b and wide-metal spacing on the drawn core

@@ -22,6 +22,12 @@ vsource emf 0 dc 0 sin(0 6.32m 5.5g 8u)
 vpace pace 0 dc 0 sin(0 1 12g 8u)
 cpace pace 0 1p
 
+* Steps of exactly 2 ns would sample both tones at the same phase (11 and 24 periods) and
+* never see them, as happened at fast_hot on the extracted core. The corner of this source
+* forces a breakpoint at 8 us, after which the step control starts small.
+vstart start 0 pwl(0 0 8u 0 8.001u 1)
+rstart start 0 1k
+
 .control
 if $bias_ok eq 1
   set rfin_op = "$&bias_rfin"

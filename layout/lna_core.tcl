@@ -7,51 +7,49 @@ set bottom(CC2N) g2n
 set bottom(CC2P) g2p
 set bottom(CC3) g3
 
-# sizes from the schematics: w and l in um, n fingers for a MOS. M2N is drawn in two
-# halves either side of M3, which LVS merges again.
+# Sizes from the schematics, with w and l in um and n fingers for a MOS, and the DC
+# current in mA at the worst of the five corners. A retune is drawn by changing this
+# table alone. M2N is drawn in two halves either side of M3, which LVS merges again,
+# so each half takes half of M2N's fingers and current. R_L carries
+# I(M2N) + I(M3) - I(M2P).
 set sizes {
-    M1   nmos   44    0.13 22
-    M2NA nmos   47.5  0.13 19
-    M2NB nmos   47.5  0.13 19
-    M3   nmos   22    0.13 10
-    M2P  pmos   75    0.13 30
-    CG1  cmim   45    45    1
-    CC2N cmim   41    41    1
-    CC2P cmim   36    36    1
-    CC3  cmim   20    20    1
-    CDEC cmim   45    45    1
-    RD   rppd    5    5.6   1
-    RB   rppd   10   10     1
-    RL   rppd   10    9     1
-    RG1  rppd    0.5 10     1
-    RG2N rppd    0.5 10     1
-    RG2P rppd    0.5 10     1
-    RG3  rppd    0.5 10     1
-    RS2P rsil    2    3     1
+    M1   nmos   44    0.13 22  0.98
+    M2NA nmos   47.5  0.13 19  3.23
+    M2NB nmos   47.5  0.13 19  3.23
+    M3   nmos   22    0.13 10  1.22
+    M2P  pmos   75    0.13 30  5.34
+    CG1  cmim   45    45    1  0
+    CC2N cmim   41    41    1  0
+    CC2P cmim   36    36    1  0
+    CC3  cmim   20    20    1  0
+    CDEC cmim   45    45    1  0
+    RD   rppd    5    5.6   1  0
+    RB   rppd   10   10     1  0
+    RL   rppd   10    9     1  3.0
+    RG1  rppd    0.5 10     1  0
+    RG2N rppd    0.5 10     1  0
+    RG2P rppd    0.5 10     1  0
+    RG3  rppd    0.5 10     1  0
+    RS2P rsil    2    3     1  0
 }
-foreach {name type width length count} $sizes {
+foreach {name type width length count current} $sizes {
     set kind($name) $type
     set w($name) $width
     set l($name) $length
     set n($name) $count
+    set amps($name) $current
+    set ifinger($name) [expr {double($current) / $count}]
 }
 
-# DC current per finger in mA, the highest of the five corners. Straps and cuts are
-# sized for 20 percent more against the average DC limits of
-# $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, in mA per um of
-# width for a metal (metal6 is TopMetal1) and in mA per cut for a via (via5 is TopVia1).
-set perfinger {M1 0.0445 M2NA 0.170 M2NB 0.170 M3 0.122 M2P 0.178}
+# Straps and cuts are sized for 20 percent more than the DC current against the average
+# DC limits of $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, in mA
+# per um of width for a metal (metal6 is TopMetal1) and in mA per cut for a via (via5
+# is TopVia1).
 array set limit {
     metal1 1.0 metal2 2.0 metal3 2.0 metal4 2.0 metal5 2.0 metal6 15.0
     via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4
 }
 set margin 1.2
-foreach {name current} $perfinger {
-    set ifinger($name) $current
-    set amps($name) [expr {$current * $n($name)}]
-}
-# R_L carries I(M2N) + I(M3) - I(M2P)
-set amps(RL) 3.0
 
 load lna_core -silent
 snap internal
@@ -311,8 +309,12 @@ set hp [expr {$n(M2P) / 2.0 * $pitch + 0.15}]
 set h1 [expr {$n(M1) / 2.0 * $pitch + 0.15}]
 set x2 [expr {$h3 + $rowgap + $h2n}]
 set rowend [expr {$x2 + $h2n}]
-# M2P's n-well clears the N+ of the NMOS row by the 0.31 um of NW.d
-set yp 3.3
+set fn [expr {max(double($w(M2NA)) / $n(M2NA), double($w(M3)) / $n(M3))}]
+set fp [expr {double($w(M2P)) / $n(M2P)}]
+# M2P's n-well clears the N+ of the NMOS row by the 0.31 um of NW.d, and the rfout
+# sheet between the rows is wide enough for R_L's current
+set yp [grid [expr {max($fn / 2 + $fp / 2 + 0.8, 1.5 + [span metal3 $amps(RL)])}]]
+set rlgap 0.7
 set drainband {0.75 1.45}
 set sheet [list 0.75 [expr {$yp - 0.75}]]
 
@@ -331,14 +333,21 @@ bands M2NB $x2 0 lower $drain $source $drainband {0.4 1.115}
 bands M2P 0 $yp upper $source $drain {0.4 1.115} $drainband
 
 # rfout: one metal3 sheet over both drain bands, out to R_L's lower head. M2P's current
-# crosses straight down to M2N, so the sheet only carries R_L's current sideways, and it
-# runs full height along the head because that current enters along it.
-set rlleft [expr {$rowend + 2.3}]
+# crosses straight down to M2N, so the sheet only carries R_L's current sideways. That
+# current enters along the head, so the strap over the head narrows in steps towards
+# its far end.
+set rlleft [expr {$rowend + $rlgap}]
 set rlright [expr {$rlleft + $w(RL)}]
 set rlhead [expr {[lindex $sheet 0] / 2 + [lindex $sheet 1] / 2}]
-rect metal3 -$rowend [lindex $sheet 0] $rowend [lindex $sheet 1]
-rect metal3 $rowend [lindex $sheet 0] $rlright [lindex $sheet 1]
+rect metal3 -$rowend [lindex $sheet 0] $rlleft [lindex $sheet 1]
 carries rfout metal3 [expr {[lindex $sheet 1] - [lindex $sheet 0]}] $amps(RL)
+set steps 4
+for {set step 0} {$step < $steps} {incr step} {
+    set current [expr {$amps(RL) * ($steps - $step) / double($steps)}]
+    set reach [expr {max(0.2, [span metal3 $current] / 2)}]
+    rect metal3 [expr {$rlleft + $step * $w(RL) / double($steps)}] [expr {$rlhead - $reach}] \
+        [expr {$rlleft + ($step + 1) * $w(RL) / double($steps)}] [expr {$rlhead + $reach}]
+}
 set rltop [res RL $rlleft $rlhead]
 head RL $rlleft $rlhead
 pin rfout metal3 [expr {$rowend - 0.5}] [expr {[lindex $sheet 0] + 0.3}]
@@ -355,7 +364,7 @@ taps -1.115 -0.4 [expr {$ifinger(M2NA) / $pitch}] [list -$rowend $rowend]
 
 # vdd: M2P's sources up to a TopMetal1 strap, n-well taps at both ends
 set wellx [expr {$hp + 0.75}]
-rect nwell [expr {-$wellx - 0.5}] [expr {$yp - 1.56}] [expr {$wellx + 0.5}] [expr {$yp + 1.56}]
+rect nwell [expr {-$wellx - 0.5}] [expr {$yp - $fp / 2 - 0.31}] [expr {$wellx + 0.5}] [expr {$yp + $fp / 2 + 0.31}]
 rect metal3 [expr {-$wellx - 0.3}] [expr {$yp + 0.4}] [expr {$wellx + 0.3}] [expr {$yp + 1.115}]
 foreach side {-1 1} {
     tie [expr {$side * $wellx}] [expr {$yp - 0.3}] [expr {$yp + 1.0}] nsd nsc
@@ -365,10 +374,10 @@ set vddstrap [list [expr {$yp + 0.05}] [expr {$yp + 2.4}]]
 taps [expr {$yp + 0.4}] [expr {$yp + 1.115}] [expr {$ifinger(M2P) / $pitch}] [list -$hp $hp]
 
 # g2pi: the gate stopper sits right on M2P's gate strap
-set rsbottom [expr {$yp + 2.7}]
-set rstop [res RS2P -1.0 [expr {$rsbottom + 0.3}]]
-rect metal2 -0.9 [expr {$yp + 2.1}] 0.9 [expr {$rsbottom + 0.35}]
-set g2p [expr {$rsbottom + 3.5}]
+set rsbottom [expr {$yp + $fp / 2 + 1.45}]
+set rstop [res RS2P [expr {-$w(RS2P) / 2.0}] [expr {$rsbottom + 0.3}]]
+rect metal2 [expr {0.1 - $w(RS2P) / 2.0}] [expr {$yp + $fp / 2 + 0.85}] [expr {$w(RS2P) / 2.0 - 0.1}] [expr {$rsbottom + 0.35}]
+set g2p [expr {$rstop - 0.28}]
 
 # couplers: CC2N and CC3 below the NMOS row, CC2P above M2P. The rfin tabs of CC2N and
 # CC2P line up above and below M1.
@@ -391,14 +400,14 @@ coupler CC3 $x3left $y3bottom [list y n [expr {$x3left + 1.6}]] [list g3 n 0]
 stack 2 4 -0.6 [expr {$g2p - 0.3}] 0.6 [expr {$y2p - 2.2}]
 set rg2pleft [expr {$x2pright + 0.8}]
 set rg2ptop [res RG2P $rg2pleft $g2p]
-rect metal2 -0.9 [expr {$g2p - 0.2}] [expr {$rg2pleft + $w(RG2P) - 0.07}] [expr {$g2p + 0.2}]
+rect metal2 [expr {0.1 - $w(RS2P) / 2.0}] [expr {$g2p - 0.2}] [expr {$rg2pleft + $w(RG2P) - 0.07}] [expr {$g2p + 0.2}]
 pad RG2P $rg2pleft $rg2ptop
 pin vbp metal2 [expr {$rg2pleft + 0.25}] [expr {$rg2ptop - 0.3}]
 
 # g2n: both halves' straps down to a metal4 bridge
 set bridge {-4.6 -3.6}
 foreach x [list -$x2 $x2] {
-    rect metal2 [expr {$x - 0.5}] -2.1 [expr {$x + 0.5}] [lindex $bridge 0]
+    rect metal2 [expr {$x - 0.5}] [expr {-$finger(M2NA) / 2 - 0.85}] [expr {$x + 0.5}] [lindex $bridge 0]
     stack 2 4 [expr {$x - 0.5}] [lindex $bridge 0] [expr {$x + 0.5}] [lindex $bridge 1]
 }
 set rg2nleft [expr {$w(CC3) / 2.0 + 0.6 + 1.4}]
@@ -413,7 +422,7 @@ pin vb2 metal2 [expr {$rg2nleft + 0.25}] [expr {$rg2nfoot - 0.3}]
 
 # g3
 set g3run [list [expr {$lowcaps + 2.2}] [expr {$lowcaps + 3.4}]]
-rect metal2 -0.5 -1.95 0.5 [lindex $g3run 0]
+rect metal2 -0.5 [expr {-$finger(M3) / 2 - 0.85}] 0.5 [lindex $g3run 0]
 stack 2 4 -0.5 [lindex $g3run 0] 0.5 [lindex $g3run 1]
 set rg3left [expr {$rg2nleft + $w(RG2N) + 1.0}]
 set rg3head [expr {[lindex $g3run 0] + 0.4}]

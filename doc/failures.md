@@ -403,3 +403,24 @@ C_in and S11. R_L buys gain at 6 GHz but tilts the band through the output pole 
 current from R_L into M2P, which pulls vbp down at slow. NF at typical is now M2N 0.40 and M2P
 0.37 of F - 1 = 1.35, R_B 0.19 and R_d 0.15 (split bench, schematic), so the cancelling
 devices need more gm at no more C_gd, which this form does not give.
+
+## Benches refused by the extracted core
+
+Extracted core at every corner. The ac and mc benches read V_DSAT and current of M1, M2N, M2P
+and M3 by device name, and the extracted core is flat and split finger by finger, so ngspice
+stopped with "no such device or model name" and the ac rows were not measured at all. Fix: each
+bench carries one finger of each RF device beside the circuit (benches/probes.spice), held at its
+device's terminal voltages through unity VCVSs, and scales the finger's current by the finger
+count. On the schematic the copies agree with the devices to within 0.01 % (ac bench at typical,
+`--schematic`). In the mc bench the copy of M2P draws its own mismatch, a few mV of V_DSAT.
+
+## tran bench blind to its tones at fast_hot
+
+Extracted core, fast_hot. The run printed no gain, because the steps in the gain window averaged
+2 ns. The first transient ran at its 2 ns limit into the window, and 2 ns is exactly 11 periods
+of the 5.5 GHz tone and 24 of the 12 GHz pacing tone, so every step sampled both at the same
+phase and the step control never saw them. The other corners and the schematic had steps a little
+off 2 ns by the time the tones started. Fix: a PWL source with a corner at 8 us sets a breakpoint
+where the tones start, so the step control starts small there. With it the window steps are
+2.98 ps at all five corners and fast_hot gives 12.97 dB (tran bench, extracted core, commit
+b81d88d with the fix).
