@@ -13,7 +13,7 @@ xdut rfin rfout iref vdd 0 lna
 if $bias_ok eq 1
 
   * headroom and current of the RF devices, from the finger copies; M1 has 22 fingers,
-  * M2N 38, M2P 30 and M3 10
+  * M2N 36, M2P 38 and M3 10
   let margin_m1 = v(xdut.xcore.y) - v(rfin) - @n.xp1.nsg13_lv_nmos[vdss]
   let margin_m2n = v(rfout) - @n.xp2n.nsg13_lv_nmos[vdss]
   let margin_m2p = v(vdd) - v(rfout) - abs(@n.xp2p.nsg13_lv_pmos[vdss])
@@ -22,8 +22,8 @@ if $bias_ok eq 1
 
   let supply_ma = -1e3*i(vdd)
   let i_m1_ma = 22e3*@n.xp1.nsg13_lv_nmos[ids]
-  let i_m2n_ma = 38e3*@n.xp2n.nsg13_lv_nmos[ids]
-  let i_m2p_ma = 30e3*abs(@n.xp2p.nsg13_lv_pmos[ids])
+  let i_m2n_ma = 36e3*@n.xp2n.nsg13_lv_nmos[ids]
+  let i_m2p_ma = 38e3*abs(@n.xp2p.nsg13_lv_pmos[ids])
   let i_m3_ma = 10e3*@n.xp3.nsg13_lv_nmos[ids]
   print supply_ma i_m1_ma i_m2n_ma i_m2p_ma i_m3_ma
 

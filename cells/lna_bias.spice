@@ -29,17 +29,17 @@ xrs2 vset vss vss rppd w=0.5u l=24u b=0
 xmpc vcas pgate vdd vdd sg13_lv_pmos w=1.3u l=0.5u ng=1
 xmcd vcas vcas vset vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* M2N replica, 1/40 of M2N, 155 uA at typical. Half comes from iref and half from the beta
+* M2N replica, 1/38 of M2N, 183 uA at typical. Half comes from iref and half from the beta
 * multiplier, which holds gm2n within a few per cent from -40 to 85 C.
-xmp2a vb2 pgate vdd vdd sg13_lv_pmos w=24.8u l=0.5u ng=4
-xmp2b vb2 pb vdd vdd sg13_lv_pmos w=18.8u l=0.5u ng=4
+xmp2a vb2 pgate vdd vdd sg13_lv_pmos w=29.5u l=0.5u ng=4
+xmp2b vb2 pb vdd vdd sg13_lv_pmos w=22.4u l=0.5u ng=4
 xmc2 vb2 vcas s2 vss sg13_lv_nmos w=10u l=0.13u ng=4
 xmr2 s2 vb2 vss vss sg13_lv_nmos w=2.375u l=0.13u ng=1
 xcb2 vb2 vss cap_cmim w=25u l=25u
 
-* M3 replica, 1/20 of M3, 60 uA, split the same way
-xmp3a vb3 pgate vdd vdd sg13_lv_pmos w=8.4u l=0.5u ng=2
-xmp3b vb3 pb vdd vdd sg13_lv_pmos w=6.36u l=0.5u ng=2
+* M3 replica, 1/20 of M3, 82 uA, split the same way
+xmp3a vb3 pgate vdd vdd sg13_lv_pmos w=11.9u l=0.5u ng=2
+xmp3b vb3 pb vdd vdd sg13_lv_pmos w=9u l=0.5u ng=2
 xmc3 vb3 vcas s3 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmr3 s3 vb3 vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
 xcb3 vb3 vss cap_cmim w=25u l=25u

@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {M2P carries most of what M2N and M3 sink,
-so R_L carries only about 3 mA. Wider costs
+so R_L carries only about 2 mA. Wider costs
 C_gd on x and S11, narrower costs vbp at slow} 720 -300 0 0 0.3 0.3 {}
-T {M2N, 95u at about 6 mA} 720 150 0 0 0.3 0.3 {}
+T {M2N, 90u at about 7 mA} 720 150 0 0 0.3 0.3 {}
 T {C_c2p and C_c2n over 10 times
 their gate's capacitance} -20 -40 0 0 0.3 0.3 {}
 T {gate feeds 5.2 kOhm, at least 5 kOhm
 so that they do not load x} 380 -40 0 0 0.3 0.3 {}
-T {R_S2P about 15 ohm in series with M2P's gate damps the
-feedback through C_gd above the band (Rollett K), for about
-0.1 dB of NF} 380 -120 0 0 0.3 0.3 {}
+T {R_S2P about 22 ohm in series with M2P's gate damps the
+feedback through C_gd above the band (Rollett K) on the
+extracted core, for about 0.15 dB of NF} 380 -120 0 0 0.3 0.3 {}
 T {vbp comes from the rfout loop} 380 -340 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=x}
 C {opin.sym} -400 -370 0 0 {name=p2 lab=rfout}
@@ -24,8 +24,8 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M2P
 l=0.13u
-w=75u
-ng=30
+w=95u
+ng=38
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 580 -200 0 0 {name=l20 sig_type=std_logic lab=g2pi}
 C {lab_pin.sym} 500 -200 0 1 {name=l22 sig_type=std_logic lab=g2p}
 C {sg13g2_pr/rsil.sym} 540 -110 0 0 {name=RS2P
 w=2u
-l=3u
+l=5u
 model=rsil
 body=vss
 spiceprefix=X
@@ -54,8 +54,8 @@ N 540 -80 540 -60 {lab=g2pi}
 C {lab_pin.sym} 540 -60 0 0 {name=l21 sig_type=std_logic lab=g2pi}
 C {sg13g2_pr/cap_cmim.sym} 300 -140 2 0 {name=CC2P
 model=cap_cmim
-w=36u
-l=36u
+w=32u
+l=32u
 m=1
 spiceprefix=X}
 N 300 -200 300 -170 {lab=g2p}
@@ -74,8 +74,8 @@ N 450 -300 450 -330 {lab=vbp}
 C {lab_pin.sym} 450 -330 0 0 {name=l5 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2N
 l=0.13u
-w=95u
-ng=38
+w=90u
+ng=36
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}

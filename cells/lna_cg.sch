@@ -6,7 +6,7 @@ S {}
 E {}
 T {M1 common gate, 44u at 0.9 mA. Wide for a
 low V_GS, so vg1 fits its window at slow_cold} 820 -40 0 0 0.3 0.3 {}
-T {R_d about 305 ohm, V(y) about 0.93 V.
+T {R_d about 220 ohm, V(y) about 0.98 V.
 Sets the cancelling with M3 and the pole
 at y, which tilts the band} 820 -200 0 0 0.3 0.3 {}
 T {R_B about 265 ohm, V(x) about 0.24 V.
@@ -49,7 +49,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 -170 0 0 {name=RD
 w=5u
-l=5.6u
+l=4u
 model=rppd
 body=vss
 spiceprefix=X

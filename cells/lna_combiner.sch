@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {R_L about 240 ohm. The output pole sets the
+T {R_L about 305 ohm. The output pole sets the
 gain at 6 GHz, so R_L is chosen for the band's
 gain and its tilt, not for low-frequency gain} 720 -300 0 0 0.3 0.3 {}
 T {M3 sized with R_d for the cancelling} 720 150 0 0 0.3 0.3 {}
@@ -18,7 +18,7 @@ C {iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/rppd.sym} 620 -200 0 0 {name=RL
 w=10u
-l=9u
+l=11.5u
 model=rppd
 body=vss
 spiceprefix=X

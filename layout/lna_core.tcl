@@ -13,24 +13,24 @@ set bottom(CC3) g3
 # so each half takes half of M2N's fingers and current. R_L carries
 # I(M2N) + I(M3) - I(M2P).
 set sizes {
-    M1   nmos   44    0.13 22  0.98
-    M2NA nmos   47.5  0.13 19  3.23
-    M2NB nmos   47.5  0.13 19  3.23
-    M3   nmos   22    0.13 10  1.22
-    M2P  pmos   75    0.13 30  5.34
+    M1   nmos   44    0.13 22  0.99
+    M2NA nmos   45    0.13 18  3.61
+    M2NB nmos   45    0.13 18  3.61
+    M3   nmos   22    0.13 10  1.69
+    M2P  pmos   95    0.13 38  7.08
     CG1  cmim   45    45    1  0
     CC2N cmim   41    41    1  0
-    CC2P cmim   36    36    1  0
+    CC2P cmim   32    32    1  0
     CC3  cmim   20    20    1  0
     CDEC cmim   45    45    1  0
-    RD   rppd    5    5.6   1  0
+    RD   rppd    5    4     1  0
     RB   rppd   10   10     1  0
-    RL   rppd   10    9     1  3.0
+    RL   rppd   10   11.5   1  2.8
     RG1  rppd    0.5 10     1  0
     RG2N rppd    0.5 10     1  0
     RG2P rppd    0.5 10     1  0
     RG3  rppd    0.5 10     1  0
-    RS2P rsil    2    3     1  0
+    RS2P rsil    2    5     1  0
 }
 foreach {name type width length count current} $sizes {
     set kind($name) $type
@@ -328,7 +328,7 @@ mos M2P 0 $yp 1
 set drain {0.4 1.05}
 set source {-0.35 9}
 bands M2NA -$x2 0 lower $drain $source $drainband {0.4 1.115}
-bands M3 0 0 lower {0.4 0.9} $source $drainband {0.4 0.965}
+bands M3 0 0 lower {0.3 0.95} $source $drainband {0.26 0.965}
 bands M2NB $x2 0 lower $drain $source $drainband {0.4 1.115}
 bands M2P 0 $yp upper $source $drain {0.4 1.115} $drainband
 
