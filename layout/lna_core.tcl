@@ -301,7 +301,9 @@ proc coupler {name x y first second} {
 }
 
 # placement. M2N, M3 and M2N again in the NMOS row at y = 0, so that their ratio has a
-# common centroid, and M2P above them with the drains of both rows facing.
+# common centroid, and M2P above them with the drains of both rows facing. M2P starts
+# at the NMOS row's left end, so that R_L stands right of it with its lower head in the
+# rfout sheet.
 set rowgap 1.0
 set h2n [expr {$n(M2NA) / 2.0 * $pitch + 0.15}]
 set h3 [expr {$n(M3) / 2.0 * $pitch + 0.15}]
@@ -309,6 +311,8 @@ set hp [expr {$n(M2P) / 2.0 * $pitch + 0.15}]
 set h1 [expr {$n(M1) / 2.0 * $pitch + 0.15}]
 set x2 [expr {$h3 + $rowgap + $h2n}]
 set rowend [expr {$x2 + $h2n}]
+set xp [expr {$hp - $rowend}]
+set wellx [expr {$hp + 0.75}]
 set fn [expr {max(double($w(M2NA)) / $n(M2NA), double($w(M3)) / $n(M3))}]
 set fp [expr {double($w(M2P)) / $n(M2P)}]
 # M2P's n-well clears the N+ of the NMOS row by the 0.31 um of NW.d, and the rfout
@@ -324,29 +328,34 @@ set sheet [list 0.75 [expr {$yp - 0.75}]]
 mos M2NA -$x2 0 -1
 mos M3 0 0 -1
 mos M2NB $x2 0 -1
-mos M2P 0 $yp 1
+mos M2P $xp $yp 1
 set drain {0.4 1.05}
 set source {-0.35 9}
+set m3source {0.26 0.965}
 bands M2NA -$x2 0 lower $drain $source $drainband {0.4 1.115}
-bands M3 0 0 lower {0.3 0.95} $source $drainband {0.26 0.965}
+bands M3 0 0 lower {0.3 0.95} $source $drainband $m3source
 bands M2NB $x2 0 lower $drain $source $drainband {0.4 1.115}
-bands M2P 0 $yp upper $source $drain {0.4 1.115} $drainband
+bands M2P $xp $yp upper $source $drain {0.4 1.115} $drainband
 
-# rfout: one metal3 sheet over both drain bands, out to R_L's lower head. M2P's current
-# crosses straight down to M2N, so the sheet only carries R_L's current sideways. That
-# current enters along the head, so the strap over the head narrows in steps towards
-# its far end.
-set rlleft [expr {$rowend + $rlgap}]
+# rfout: one metal3 sheet over both drain bands, with R_L's lower head along its upper
+# edge. M2P's current crosses straight down to M2N, so the sheet only carries R_L's
+# current sideways. That current enters along the head, so the strap under the head
+# narrows in steps towards its far end. The strap hangs below the head to keep rfout's
+# metal off R_L's body.
+set rlleft [expr {$xp + $wellx + 0.5 + $rlgap}]
 set rlright [expr {$rlleft + $w(RL)}]
-set rlhead [expr {[lindex $sheet 0] / 2 + [lindex $sheet 1] / 2}]
-rect metal3 -$rowend [lindex $sheet 0] $rlleft [lindex $sheet 1]
+set rlhead [expr {[lindex $sheet 1] - 0.2}]
+if {$rlleft < $rowend && $rlhead - 0.19 < $fn / 2 + 0.4} {
+    error "RL: lower head less than 0.4 um from the NMOS row's diffusion"
+}
+rect metal3 -$rowend [lindex $sheet 0] [expr {max($rowend, $rlleft)}] [lindex $sheet 1]
 carries rfout metal3 [expr {[lindex $sheet 1] - [lindex $sheet 0]}] $amps(RL)
 set steps 4
 for {set step 0} {$step < $steps} {incr step} {
     set current [expr {$amps(RL) * ($steps - $step) / double($steps)}]
-    set reach [expr {max(0.2, [span metal3 $current] / 2)}]
-    rect metal3 [expr {$rlleft + $step * $w(RL) / double($steps)}] [expr {$rlhead - $reach}] \
-        [expr {$rlleft + ($step + 1) * $w(RL) / double($steps)}] [expr {$rlhead + $reach}]
+    set reach [expr {max(0.4, [span metal3 $current])}]
+    rect metal3 [expr {$rlleft + $step * $w(RL) / double($steps)}] [expr {$rlhead + 0.2 - $reach}] \
+        [expr {$rlleft + ($step + 1) * $w(RL) / double($steps)}] [expr {$rlhead + 0.2}]
 }
 set rltop [res RL $rlleft $rlhead]
 head RL $rlleft $rlhead
@@ -355,6 +364,7 @@ pin rfout metal3 [expr {$rowend - 0.5}] [expr {[lindex $sheet 0] + 0.3}]
 # vss: NMOS sources up to a TopMetal1 strap, substrate ties at both row ends
 set tiex [expr {$rowend + 0.9}]
 rect metal3 -$tiex -0.4 $tiex -1.115
+rect metal3 -$h3 -[lindex $m3source 0] $h3 -1.115
 foreach side {-1 1} {
     tie [expr {$side * $tiex}] -1.2 0.3
     stack 1 3 [expr {$side * $tiex - 0.15}] -1.115 [expr {$side * $tiex + 0.15}] -0.4
@@ -363,44 +373,60 @@ set vssstrap {-0.05 -2.6}
 taps -1.115 -0.4 [expr {$ifinger(M2NA) / $pitch}] [list -$rowend $rowend]
 
 # vdd: M2P's sources up to a TopMetal1 strap, n-well taps at both ends
-set wellx [expr {$hp + 0.75}]
-rect nwell [expr {-$wellx - 0.5}] [expr {$yp - $fp / 2 - 0.31}] [expr {$wellx + 0.5}] [expr {$yp + $fp / 2 + 0.31}]
-rect metal3 [expr {-$wellx - 0.3}] [expr {$yp + 0.4}] [expr {$wellx + 0.3}] [expr {$yp + 1.115}]
+rect nwell [expr {$xp - $wellx - 0.5}] [expr {$yp - $fp / 2 - 0.31}] [expr {$xp + $wellx + 0.5}] [expr {$yp + $fp / 2 + 0.31}]
+rect metal3 [expr {$xp - $wellx - 0.3}] [expr {$yp + 0.4}] [expr {$xp + $wellx + 0.3}] [expr {$yp + 1.115}]
 foreach side {-1 1} {
-    tie [expr {$side * $wellx}] [expr {$yp - 0.3}] [expr {$yp + 1.0}] nsd nsc
-    stack 1 3 [expr {$side * $wellx - 0.15}] [expr {$yp + 0.4}] [expr {$side * $wellx + 0.15}] [expr {$yp + 1.0}]
+    tie [expr {$xp + $side * $wellx}] [expr {$yp - 0.3}] [expr {$yp + 1.0}] nsd nsc
+    stack 1 3 [expr {$xp + $side * $wellx - 0.15}] [expr {$yp + 0.4}] [expr {$xp + $side * $wellx + 0.15}] [expr {$yp + 1.0}]
 }
 set vddstrap [list [expr {$yp + 0.05}] [expr {$yp + 2.4}]]
-taps [expr {$yp + 0.4}] [expr {$yp + 1.115}] [expr {$ifinger(M2P) / $pitch}] [list -$hp $hp]
+taps [expr {$yp + 0.4}] [expr {$yp + 1.115}] [expr {$ifinger(M2P) / $pitch}] [list [expr {$xp - $hp}] [expr {$xp + $hp}]]
 
-# g2pi: the gate stopper sits right on M2P's gate strap
+# M1 left of the output rows, gate strap below, metal3 bands sized for its current
+set y1 1.5
+set x1 [expr {-$rowend - 10.8}]
+mos M1 $x1 $y1 -1
+set m1band [expr {ceil([span metal3 $amps(M1)] / 0.01) * 0.01}]
+set m1drain [list 0.55 [expr {0.55 + $m1band}]]
+set m1source [list 0.55 [expr {0.55 + $m1band}]]
+bands M1 $x1 $y1 lower {0.4 0.85} $source $m1drain [list 0.55 [expr {$finger(M1) / 2 - 0.135}]]
+set m1left [expr {$x1 - $h1}]
+set m1right [expr {$x1 + $h1}]
+set m1tie [expr {$m1left - 0.85}]
+
+# g2pi: the gate stopper sits on M2P's gate strap, under CC2P's g2p tab. CC2P reaches
+# from its rfin tab, on the rfin run left of M1's tie, towards M2P's centre.
+set xtab [expr {$m1tie - 0.35 - 0.6 - 0.8}]
+set x2pleft [expr {$xtab - 1.8}]
+set x2pright [expr {$x2pleft + $w(CC2P) + 1.2}]
+set g2ptab [expr {min($xp, $x2pright - 1.8)}]
+if {abs($g2ptab - $xp) > $n(M2P) / 2.0 * $pitch - 1.0} {
+    error "CC2P: g2p tab at [format %.2f $g2ptab] um is off M2P's gate strap"
+}
 set rsbottom [expr {$yp + $fp / 2 + 1.45}]
-set rstop [res RS2P [expr {-$w(RS2P) / 2.0}] [expr {$rsbottom + 0.3}]]
-rect metal2 [expr {0.1 - $w(RS2P) / 2.0}] [expr {$yp + $fp / 2 + 0.85}] [expr {$w(RS2P) / 2.0 - 0.1}] [expr {$rsbottom + 0.35}]
+set rstop [res RS2P [expr {$g2ptab - $w(RS2P) / 2.0}] [expr {$rsbottom + 0.3}]]
+rect metal2 [expr {$g2ptab + 0.1 - $w(RS2P) / 2.0}] [expr {$yp + $fp / 2 + 0.85}] [expr {$g2ptab + $w(RS2P) / 2.0 - 0.1}] [expr {$rsbottom + 0.35}]
 set g2p [expr {$rstop - 0.28}]
 
-# couplers: CC2N and CC3 below the NMOS row, CC2P above M2P. The rfin tabs of CC2N and
-# CC2P line up above and below M1.
+# couplers: CC2N and CC3 below the NMOS row, CC2P above M2P, the rfin tabs of CC2N
+# and CC2P on the rfin run
 set capgap 2.0
 set lowcaps -9.0
 set x3left [expr {-$w(CC3) / 2.0 - 0.6}]
 set x2nleft [expr {$x3left - $capgap - $w(CC2N) - 1.2}]
 set y2nbottom [expr {$lowcaps - $w(CC2N) - 1.2}]
 set y3bottom [expr {$lowcaps - $w(CC3) - 1.2}]
-set x2pright 2.0
-set x2pleft [expr {$x2pright - $w(CC2P) - 1.2}]
 set y2p [expr {$g2p + 3.1}]
-set xtab [expr {$x2pleft + 1.8}]
 set g2ntab [expr {$x2nleft + $w(CC2N) + 1.2 - 1.9}]
 coupler CC2N $x2nleft $y2nbottom [list rfin n $xtab] [list g2n n $g2ntab]
-coupler CC2P $x2pleft $y2p [list rfin s $xtab] [list g2p s 0]
+coupler CC2P $x2pleft $y2p [list rfin s $xtab] [list g2p s $g2ptab]
 coupler CC3 $x3left $y3bottom [list y n [expr {$x3left + 1.6}]] [list g3 n 0]
 
 # g2p
-stack 2 4 -0.6 [expr {$g2p - 0.3}] 0.6 [expr {$y2p - 2.2}]
+stack 2 4 [expr {$g2ptab - 0.6}] [expr {$g2p - 0.3}] [expr {$g2ptab + 0.6}] [expr {$y2p - 2.2}]
 set rg2pleft [expr {$x2pright + 0.8}]
 set rg2ptop [res RG2P $rg2pleft $g2p]
-rect metal2 [expr {0.1 - $w(RS2P) / 2.0}] [expr {$g2p - 0.2}] [expr {$rg2pleft + $w(RG2P) - 0.07}] [expr {$g2p + 0.2}]
+rect metal2 [expr {$g2ptab + 0.1 - $w(RS2P) / 2.0}] [expr {$g2p - 0.2}] [expr {$rg2pleft + $w(RG2P) - 0.07}] [expr {$g2p + 0.2}]
 pad RG2P $rg2pleft $rg2ptop
 pin vbp metal2 [expr {$rg2pleft + 0.25}] [expr {$rg2ptop - 0.3}]
 
@@ -433,21 +459,12 @@ stack 2 4 $rg3left [expr {$rg3head - 0.3}] [expr {$rg3left + $w(RG3)}] [lindex $
 pad RG3 $rg3left $rg3foot
 pin vb3 metal2 [expr {$rg3left + 0.25}] [expr {$rg3foot - 0.3}]
 
-# M1 left of the output rows, gate strap below
-set y1 1.5
-set x1 [expr {-$rowend - 10.8}]
-mos M1 $x1 $y1 -1
-bands M1 $x1 $y1 lower {0.4 0.85} $source {0.55 1.25} {0.55 0.865}
-set m1left [expr {$x1 - $h1}]
-set m1right [expr {$x1 + $h1}]
-
 # rfin: M1's sources, a Metal5 run between the couplers' tabs, RB
 set xrun [list [expr {$xtab - 0.8}] [expr {$xtab + 0.8}]]
-rect metal3 [lindex $xrun 0] [expr {$y1 - 0.55}] $m1right [expr {$y1 - 1.2}]
-stack 3 5 [lindex $xrun 0] [expr {$y1 - 1.2}] [lindex $xrun 1] [expr {$y1 - 0.55}]
+set rfband [list [expr {$y1 - [lindex $m1source 0]}] [expr {$y1 - [lindex $m1source 1]}]]
+rect metal3 [lindex $xrun 0] [lindex $rfband 0] $m1right [lindex $rfband 1]
+stack 3 5 [lindex $xrun 0] [lindex $rfband 1] [lindex $xrun 1] [lindex $rfband 0]
 rect metal5 [lindex $xrun 0] [expr {$lowcaps + 3.4}] [lindex $xrun 1] [expr {$y2p - 3.4}]
-carries "M1 sources" metal3 0.65 $amps(M1)
-carries "M1 drains" metal3 0.7 $amps(M1)
 set rbright [expr {[lindex $xrun 0] - 0.7}]
 set rbleft [expr {$rbright - $w(RB)}]
 set rbfoot -1.9
@@ -460,14 +477,15 @@ pin rfin metal5 $xtab [expr {$y1 + 3.0}]
 # y: M1's drains, RD, a Metal5 run down to CC3
 set ytab [expr {$x3left + 1.6}]
 set rdleft [expr {$m1right - $w(RD) - 0.3}]
-set rdfoot [expr {$y1 + 1.8}]
-rect metal3 $m1left [expr {$y1 + 0.55}] [expr {$m1right + 2.4}] [expr {$y1 + 1.25}]
-rect metal3 $rdleft [expr {$y1 + 1.25}] [expr {$rdleft + $w(RD)}] $rdfoot
+set yband [list [expr {$y1 + [lindex $m1drain 0]}] [expr {$y1 + [lindex $m1drain 1]}]]
+set rdfoot [expr {[lindex $yband 1] + 0.55}]
+rect metal3 $m1left [lindex $yband 0] [expr {$m1right + 2.4}] [lindex $yband 1]
+rect metal3 $rdleft [lindex $yband 1] [expr {$rdleft + $w(RD)}] $rdfoot
 set rdtop [res RD $rdleft $rdfoot]
 head RD $rdleft $rdfoot
 set ydrop [list [expr {$m1right + 0.8}] [expr {$m1right + 2.4}]]
-stack 3 5 [lindex $ydrop 0] [expr {$y1 + 0.55}] [lindex $ydrop 1] [expr {$y1 + 1.25}]
-rect metal5 [lindex $ydrop 0] -3.4 [lindex $ydrop 1] [expr {$y1 + 1.25}]
+stack 3 5 [lindex $ydrop 0] [lindex $yband 0] [lindex $ydrop 1] [lindex $yband 1]
+rect metal5 [lindex $ydrop 0] -3.4 [lindex $ydrop 1] [lindex $yband 1]
 rect metal5 [lindex $ydrop 0] -3.4 [expr {$ytab + 0.8}] -2.6
 rect metal5 [expr {$ytab - 0.8}] -3.4 [expr {$ytab + 0.8}] [expr {$lowcaps + 3.4}]
 
@@ -480,8 +498,10 @@ cap CG1 $cg1left $cg1bottom
 tab top [edge CG1 $cg1left $cg1bottom e] $g1tab
 tab bottom [edge CG1 $cg1left $cg1bottom e] -1.5
 set gx [expr {$m1left + 0.8}]
-stack 2 4 [expr {$gx - 0.5}] [expr {$y1 - 1.9}] [expr {$gx + 0.5}] [expr {$y1 - 1.45}]
-rect metal4 [expr {$gx - 0.5}] [expr {$y1 - 1.9}] [expr {$gx + 0.5}] [expr {$g1tab + 0.6}]
+set g1drop [expr {min($y1 - $finger(M1) / 2 - 0.45, [lindex $rfband 1] - 0.25)}]
+rect metal2 [expr {$gx - 0.5}] [expr {$g1drop - 0.45}] [expr {$gx + 0.5}] [expr {$y1 - $finger(M1) / 2 - 0.45}]
+stack 2 4 [expr {$gx - 0.5}] [expr {$g1drop - 0.45}] [expr {$gx + 0.5}] $g1drop
+rect metal4 [expr {$gx - 0.5}] [expr {$g1drop - 0.45}] [expr {$gx + 0.5}] [expr {$g1tab + 0.6}]
 rect metal4 [expr {$cg1right + 2.2}] [expr {$g1tab - 0.6}] [expr {$gx + 0.5}] [expr {$g1tab + 0.6}]
 set rg1left [expr {$cg1right + 2.3}]
 set rg1top [res RG1 $rg1left [expr {$g1tab + 1.0}]]
@@ -490,7 +510,6 @@ pad RG1 $rg1left $rg1top
 pin vg1 metal2 [expr {$rg1left + 0.25}] [expr {$rg1top - 0.3}]
 
 # M1's substrate tie, RB and CG1 to vss
-set m1tie [expr {$m1left - 0.85}]
 tie $m1tie [expr {$y1 - 1.0}] [expr {$y1 + 1.0}]
 rect metal1 [expr {$m1tie - 0.15}] -1.6 [expr {$m1tie + 0.15}] $y1
 stack 1 5 [expr {$m1tie - 0.35}] -2.0 [expr {$m1tie + 0.35}] -1.3

@@ -424,3 +424,40 @@ off 2 ns by the time the tones started. Fix: a PWL source with a corner at 8 us 
 where the tones start, so the step control starts small there. With it the window steps are
 2.98 ps at all five corners and fast_hot gives 12.97 dB (tran bench, extracted core, commit
 b81d88d with the fix).
+
+## Gain at slow and Rollett K on the extracted core, three attempts
+
+Extracted core of the first drawing (commit b81d88d), ac, noise and sparam benches at the five
+corners. The drawn core met every row at four corners but missed two: gain at slow was 11.78 dB,
+and Rollett K was 0.967 at fast and 0.980 at slow_cold, least near 25 to 28 GHz. Flatness at
+slow_cold was 0.998 dB and NF at typical 3.89 dB, both just inside. The drawing took about
+0.55 dB of gain at typical through its wiring (rfout 0.24, y 0.16, g3 0.12, g2n 0.07 and g2pi
+0.03 dB, found by taking each net's extracted capacitance out in turn), and the extracted
+fingers carry more gate capacitance than the schematic's devices.
+
+The attempts ran on copies of that extracted netlist with fingers added or removed and the
+passives resized, so that the parasitics stayed, through a scratch configuration that points
+lna_core at the copy (`signoff sim ... ac noise sparam --schematic` on the copy). First, single
+moves measured each lever at the five corners. R_S2P from 15 to 22 ohm raised K at fast from
+0.967 to 1.043 for 0.05 dB of NF at typical, the cheapest lever for K. An 8 ohm stopper on
+M2N's gate bought more K for four times the NF. Four more fingers on M2N gave 0.15 dB at slow and
+cost 0.45 dB of S11 at fast and K. A 10 % longer R_L gave 0.13 dB at slow and took flatness at
+slow_cold to 1.02 dB. Taking 5 fF off rfout and 2 fF off y and g3 gave 0.12 dB.
+
+| Attempt | Moved together | Gain, slow (dB) | Flatness, slow_cold (dB) | S11, fast (dB) | NF, typical (dB) | Least K |
+|---|---|---|---|---|---|---|
+| as drawn | | 11.78 | 0.998 | -7.68 | 3.89 | 0.967 |
+| 1 | M2N's current up 19 % at 95 um, M2P 30 to 38 fingers, R_L 11 um, R_S2P 25 ohm, M3 8 fingers, R_B 9 um, CC2N 33 um, CC2P 28 um | 11.80 | 0.94 | -7.44 | 4.09 | 1.10 |
+| 2 | from 1: M2N 36 fingers at the higher density, M3 back to 10 fingers with 19 % more current, R_B and CC2N back, R_d 4.4 um, R_S2P 22 ohm | 12.07 | 0.98 | -7.31 | 3.95 | 1.02 |
+| 3 | from 2: M3's current up another 19 %, R_d 4.0 um, R_L 11.5 um, CC2P 32 um | 12.06 | 0.96 | -7.33 | 3.97 | 1.03 |
+
+The first attempt broke the balance of the cancelling (M3 too small for the new pair's gm), so
+NF at typical rose past its row. The second restored it through M3's current and a shorter R_d,
+which also raised y's pole. The third bought flatness margin at slow_cold with the same gain at
+slow. The third stands: every row is met at the five corners on the copy, with 12.06 dB at slow,
+flatness at most 0.96 dB, S11 at most -7.33 dB, NF 3.97 dB at typical and 4.78 dB at slow, K at
+least 1.026, power 12.05 mW (tran bench) and 40 of 40 mismatch samples at slow. Every lever
+measured moves gain at slow, flatness, S11 at fast, K and NF at typical against each other at
+about these figures, so no margin of 0.1 dB on gain at slow and NF at typical together was found.
+The sizes went into the schematics and the drawing, and the figures of the redrawn core are in
+the README.
