@@ -381,11 +381,13 @@ Review of the drawn third cut).
 In B2, R_B near 320 ohm with M1 at 32 um and 0.74 mA took NF from 3.53 to 3.18 dB at the same
 gain and S11 (R_B's share of F - 1 from 0.26 to 0.16), with V(rfin) unchanged at 0.24 V.
 
-B2 is now the design. Its core is not drawn yet, so the figures in the fix column below and in
-the next table are from the schematic, with lna_bias as its hand-written netlist and estimated
-wire loads in lna_core (20 fF at X, 10 fF at Y and 10 fF at rfout). The tables above describe
-the cascode form. Their entries that name M4, the bleed MB, vb4, vbb, node S or the drawn core
-no longer apply, and the benches no longer print the figures named there for those parts.
+B2 is now the design, drawn and extracted. The figures in the fix column below and in the
+next table are from the extracted core with lna_bias as its hand-written netlist (``signoff sim
+signoff/lna.toml BENCH`` on the committed tree), unless a figure says schematic. Since the
+drawing the schematic carries no estimated wire loads, because the drawn core replaces them in
+every run that signoff judges. The tables above describe the cascode form. Their entries that
+name M4, the bleed MB, vb4, vbb or node S no longer apply, and the benches no longer print the
+figures named there for those parts.
 
 .. list-table::
    :header-rows: 1
@@ -403,12 +405,13 @@ no longer apply, and the benches no longer print the figures named there for tho
        does not fit 1.08 V at 85 C. No size of the third cut met the rows nf_typical, nf,
        gain, flatness and mismatch_yield together.
      - The cancelling stage is B2's complementary pair. M4, the PMOS bleed MB with its
-       resistor and gate coupler, vb4, vbb and their replicas are removed. In lna_cancel,
-       M2N (95 um in 38 fingers, L = 0.13 um) has its gate fed from vb2 through RG2N and
-       M2P (75 um in 30 fingers) from vbp through RG2P and a 15 ohm rsil in series with its
-       gate (RS2P, for Rollett K above the band), and each has its own cap_cmim coupler
-       from X. NF is 3.78 dB at typical and 4.52 dB at slow (noise bench, schematic), with
-       M2N at 0.40 and M2P at 0.37 of F - 1 = 1.35 at typical (split bench, schematic).
+       resistor and gate coupler, vb4, vbb and their replicas are removed. In lna_cancel, M2N
+       (90 um in 36 fingers, L = 0.13 um) has its gate fed from vb2 through RG2N and M2P (95
+       um in 38 fingers) from vbp through RG2P and a 22 ohm rsil in series with its gate
+       (RS2P, for Rollett K above the band), and each has its own cap_cmim coupler from X. NF
+       is 3.98 dB at typical and 4.78 dB at slow (noise bench). On the schematic F - 1 is
+       1.40 at typical, with M2P at 0.42, M2N 0.35, R_B 0.19, R_d 0.17, R_S2P 0.11 and M3
+       0.08 (split bench, schematic).
      - noise bench at every corner; split bench at typical and slow (``signoff sim
        tools/design.toml split --schematic``): ``share_m2n``, ``share_m2p`` and the other
        shares.
@@ -432,16 +435,16 @@ no longer apply, and the benches no longer print the figures named there for tho
      - In B2 the DC level of rfout is the balance of M2P's current against M2N, M3 and R_L,
        and no replica can hold it. 50 mV at rfout is 0.23 mA with R_L at 215 ohm, and a
        replica of the bleed let rfout fall from 0.49 V at typical to 0.37 V at fast_hot.
-     - A slow loop in lna_bias holds rfout. It senses rfout through a long rppd (xrsense)
-       and a filter capacitor (xcf), compares it with a set point at 0.4 vdd (xrs1, xrs2) in
-       a small OTA, and drives vbp, M2P's gate feed. The bypass of vbp to vdd (xcbp) is the
+     - A slow loop in lna_bias holds rfout. It senses rfout through a long rppd (xrsense) and
+       a filter capacitor (xcf), compares it with a set point at 0.4 vdd (xrs1, xrs2) in a
+       small OTA, and drives vbp, M2P's gate feed. The bypass of vbp to vdd (xcbp) is the
        loop's dominant pole. The replicas of M2N and M3 take their V_DS from the set point
-       through the cascodes xmc2 and xmc3, whose gate vcas comes from xmcd, so the loop
-       keeps its sign for any rfout from 0 V to vdd and starts from either rail. The rfout
-       loop has at least 83.2 degrees of phase margin over the five corners, at 0.5 to
-       1.3 MHz (loop bench, schematic). Started with xcf at vdd, rfout is within 1 mV of
-       its operating point 8 us later at every corner, as it is after the supply ramp (tran
-       bench, schematic, ``rfout_from_vdd_error`` under 0.001 mV).
+       through the cascodes xmc2 and xmc3, whose gate vcas comes from xmcd, so the loop keeps
+       its sign for any rfout from 0 V to vdd and starts from either rail. The rfout loop has
+       at least 80.5 degrees of phase margin over the five corners, at 0.64 to 1.8 MHz (loop
+       bench). Started with xcf at vdd, rfout is within 1 mV of its operating point 8 us
+       later at every corner, as it is after the supply ramp (tran bench,
+       ``rfout_from_vdd_error`` under 0.001 mV).
      - Row loop_stability at every corner, with the rfout loop broken at the core's vbp
        input; the tran bench, which starts the loop from the supply ramp and again from the
        filter capacitor at vdd; the mc bench (``bias_vbp``, ``margin_m2p``).
@@ -452,10 +455,11 @@ no longer apply, and the benches no longer print the figures named there for tho
        reached 0.02 V.
      - M2P's width and the level of rfout are set against the slow corner's gate drive, with
        every RF device at least 0.1 V above V_DSAT at every corner (see V1 and V3). The ac
-       bench prints V(rfout), vbp, vg1 and V_DS - V_DSAT of M1, M2N, M2P and M3. The least
-       margin is 0.167 V (M2N at slow) over the five corners, and vbp is 0.163 V at slow
-       (ac bench, schematic), short of its 0.25 V budget (design failures, budgets of the
-       complementary pair).
+       bench prints V(rfout), vbp, vg1 and V_DS - V_DSAT of M1, M2N, M2P and M3, the last
+       from finger copies of each device beside the circuit, because the extracted core keeps
+       no device names. The least margin is 0.151 V (M2N at slow) over the five corners, and
+       vbp is 0.147 V at slow (ac bench), short of its 0.25 V budget (design failures,
+       budgets of the complementary pair).
      - ac bench at every corner: ``bias_rfout``, ``bias_vbp``, ``bias_vg1``, ``margin_m1``,
        ``margin_m2n``, ``margin_m2p``, ``margin_m3``.
    * - T5
@@ -464,41 +468,52 @@ no longer apply, and the benches no longer print the figures named there for tho
        capacitance, and it grows with the gain. In B2 the fast corner, where the gain is
        highest, had the worst S11 (-8.21 to -8.28 dB).
      - The input capacitance is budgeted at the fast corner, at most 0.45 pF. The ac bench
-       prints it at 6 GHz as ``cin_6g_ff``, 507 fF at fast, with S11 -7.92 dB at worst
-       (fast, ac bench, schematic). Both miss their budgets (design failures, budgets of
-       the complementary pair).
+       prints it at 6 GHz as ``cin_6g_ff``, 562 fF at fast, with S11 -7.30 dB at worst (fast,
+       ac bench). Both miss their budgets (design failures, budgets of the complementary
+       pair), and the row s11 holds by 0.30 dB.
      - ac bench at every corner: ``cin_6g_ff`` and the row s11.
    * - T6
      - major
      - The output pole (about 100 ohm against 300 fF, 120 fF of it the mixer model) sets the
        gain at 6 GHz. An R_L above about 250 ohm raised the low-frequency gain by 3 dB but
        the gain at 6 GHz by only 0.3 dB, and tilted the band past 1 dB.
-     - The gain is bought with transconductance and a light rfout, not with R_L. R_L is
-       rppd, 10 um wide and 9 um long, about 240 ohm (lna_combiner), chosen for the gain at
-       6 GHz and the flatness together. Gain at 6 GHz is 13.44 dB and flatness 0.84 dB at
-       typical (ac bench, schematic). rfout is to be drawn as one short node, and the schematic carries
-       10 fF for its wiring until then.
+     - The gain is bought with transconductance and a light rfout, not with R_L alone. After
+       the drawing R_L was retuned together with M2N's current, M3's current and R_d (design
+       failures, gain at slow and Rollett K on the extracted core): it is rppd, 10 um wide
+       and 11.5 um long, about 305 ohm (lna_combiner). Gain at 6 GHz is 13.50 dB and flatness
+       0.84 dB at typical, and flatness is at most 0.96 dB over the five corners (ac bench).
+       rfout is one metal3 sheet between the NMOS row and M2P and carries 14.4 fF of wiring
+       to all nets (``make layout-caps``), over its 10 fF budget (design failures, rfout
+       wiring over 10 fF).
      - ac bench: ``gain_5g_db``, ``gain_5g5_db``, ``gain_6g_db`` and the rows gain and
-       flatness. The extracted capacitance of rfout waits for the redrawn core.
+       flatness; ``make layout-caps`` for the extracted capacitance of rfout.
    * - T7
      - minor
      - The drawn third cut cost 0.87 dB of gain, 0.33 dB of NF and 0.93 dB of S11 at
        typical, about half of the NF through the couplers' bottom plates (57 fF at M2's
        gate).
-     - Open. lna_core is not drawn in this form, so the old layout has left the sign-off and
-       the benches run the schematic with estimated wire loads. The plates of CC2N, CC2P and
-       CC3 are to go where runs on the extracted core show they cost least.
-     - The ac and noise benches on the extracted core against the schematic, once the core
-       is redrawn. Not run yet.
+     - The couplers' bottom plates were measured both ways on the first drawing (ac and noise
+       benches at typical, slow and fast, on two copies of the tree with the plate switches
+       at the top of ``layout/lna_core.tcl`` set each way and the couplers' terminal order in
+       the netlists swapped to match). With the plates of CC2N and CC2P on X and CC3's on y,
+       NF was 0.01 dB lower, gain 0.03 dB higher and S11 at fast 0.05 dB worse than with all
+       three on the gates. S11 at fast has the least margin, so the plates stay on the gate
+       side, in the schematic's terminal order. Against its schematic without wire loads, the
+       drawn core costs 0.49 dB of least gain, 0.13 dB of NF and 0.39 dB of S11 at typical
+       (ac and noise benches, extracted core against ``--schematic``), against 0.87, 0.33 and
+       0.93 dB for the drawn third cut.
+     - The ac and noise benches on the extracted core against ``--schematic``.
    * - T8
      - minor
      - ``tools/datasheet.py`` is 931 lines, the largest file of the project and larger than
        every schematic together, for a generator that reads run reports and fills a few
        tables.
-     - Not done. The generator and the datasheet still describe the cascode form. The
-       generator is to be cut to the tables that the datasheet shows when the datasheet is
-       regenerated for the complementary pair.
-     - ``tests/test_datasheet.py``.
+     - ``tools/datasheet.py`` is cut to 376 lines. It reads the run list that ``make
+       datasheet`` writes and each run's values, table and log, and fills the tables and
+       plots of the datasheet and the README's results table. It judges nothing that signoff
+       judges: a figure is marked missed only where its run says so.
+     - ``tests/test_datasheet.py``: known answers, the worst of unequal values in both
+       orders, and missing or garbled inputs that must fail.
 
 Review of the second plan
 -------------------------
@@ -508,7 +523,8 @@ calculation from the what-if figures and the kit's model cards. The faults found
 The reviewer also found that the cancelling drifts by about 5 % over the corners (under 0.05 dB
 of NF) and that the gate feeds add under 0.05 dB, and expected about 3.8 dB of NF at typical
 and 4.6 dB at slow once extracted, with S11 at fast near -7.2 dB, only 0.2 dB inside the row.
-Figures in the fix column are from the schematic.
+Figures in the fix column are from the extracted core unless a figure says schematic. Once
+extracted, NF came to 3.98 dB at typical and 4.78 dB at slow, and S11 at fast to -7.30 dB.
 
 .. list-table::
    :header-rows: 1
@@ -528,22 +544,22 @@ Figures in the fix column are from the schematic.
        fall by 18 %. More current at slow is not available, since M2P's gate is already at
        0.135 V.
      - A beta-multiplier in lna_bias near weak inversion, whose current rises with
-       temperature, supplies half the current of the M2N and M3 replicas and the iref
-       mirror the other half, so that their gm rather than their current holds over
-       temperature: gm2n is 35.9, 36.7 and 36.3 mS at -40, 27 and 85 C at the typical
-       process (the ac bench's operating point run by hand at those temperatures). A
-       trickle from the iref mirror (xmpk) starts it and keeps it off its zero-current
-       state. It does not hold gm against the resistors' spread, so a beta-multiplier
-       alone was dropped (design failures, beta multiplier at M2N's length). rfout carries
-       10 fF of estimated wiring. The aim was 12.8 dB at slow and at the crossing on the
-       schematic. Gain is 12.18 dB at slow (ac bench, schematic) and 11.85 dB at the
-       crossing (``make crossings``, schematic), so the aim is missed after three recorded
-       attempts (design failures, budgets of the complementary pair). The row gain holds at
-       the five corners, and at the crossing it misses by 0.15 dB and stands in
-       ``signoff/pending``.
+       temperature, supplies half the current of the M2N and M3 replicas and the iref mirror
+       the other half, so that their gm rather than their current holds over temperature:
+       gm2n was 35.9, 36.7 and 36.3 mS at -40, 27 and 85 C at the typical process before the
+       retune (the ac bench's operating point run by hand at those temperatures, schematic).
+       A trickle from the iref mirror (xmpk) starts it and keeps it off its zero-current
+       state. It does not hold gm against the resistors' spread, so a beta-multiplier alone
+       was dropped (design failures, beta multiplier at M2N's length). The aim of 12.8 dB at
+       slow on the schematic was missed after three recorded attempts (design failures,
+       budgets of the complementary pair). On the extracted core the gain at slow first came
+       to 11.78 dB, and the retune on copies of the extracted netlist brought it to 12.08 dB
+       (ac bench; design failures, gain at slow and Rollett K on the extracted core). rfout
+       carries 14.4 fF of drawn wiring, over the 10 fF of the plan. The row gain holds at the
+       five corners, and at the crossing ss, 1.08 V, 85 C with bcs passives it misses at
+       11.71 dB (``make crossings``) and stands in ``signoff/pending``.
      - ac bench at every corner (``gain_min_db``, ``bias_vbp``); ``make crossings`` at ss,
-       1.08 V, 85 C with bcs passives; the extracted capacitance of rfout once the core is
-       redrawn.
+       1.08 V, 85 C with bcs passives; ``make layout-caps`` for the capacitance of rfout.
    * - V2
      - major
      - A resistor from rfout to M2P's gate makes M2P a diode at DC, so V(rfout) = vdd -
@@ -557,12 +573,12 @@ Figures in the fix column are from the schematic.
        M2N. The worst of 40 mismatch samples (sigma(I2N) about 0.2 mA with a 1/25 replica,
        absorbed by M2P) puts vbp near 0.10 V and M2P 0.09 V from triode. A set point made as
        iref times an rppd rises 11 % at slow.
-     - The set point is 0.4 vdd from the rppd divider xrs1 and xrs2, so it follows the
-       supply and not the resistors' spread. At slow it moves current from M2P into R_L, so
-       that M2N and M2P share the headroom. The replicas take their V_DS from it (T3). Over
-       the 40 samples at slow, vbp is at least 0.120 V and M2P at least 0.216 V above
-       V_DSAT (mc bench, schematic), with every sample passing. vbp misses its 0.25 V
-       budget (design failures, budgets of the complementary pair).
+     - The set point is 0.4 vdd from the rppd divider xrs1 and xrs2, so it follows the supply
+       and not the resistors' spread. At slow it moves current from M2P into R_L, so that M2N
+       and M2P share the headroom. The replicas take their V_DS from it (T3). Over the 40
+       samples at slow, vbp is at least 0.114 V and M2P at least 0.217 V above V_DSAT (mc
+       bench), with every sample passing. vbp misses its 0.25 V budget (design failures,
+       budgets of the complementary pair).
      - mc bench at slow: ``bias_vbp`` and ``margin_m2p`` of every sample, and the bias check,
        which withholds a sample's figures when vbp leaves 0.1 V to vdd - 0.25 V.
    * - V4
@@ -571,10 +587,10 @@ Figures in the fix column are from the schematic.
        (+2.7 dB) at 5.5 GHz and about 2.2 between the loop's bandwidth and 1 GHz, against
        0.32 through R_L alone. No bench saw it, because vdd is ideal.
      - lna_core carries 30 pF of vdd-to-vss decoupling in ten cap_cmim plates, and vbp is
-       bypassed to vdd (xcbp), so that M2P's gate follows the supply. The supply bench puts
-       a tone on vdd and prints the gain to rfout. At typical it is -3.1 dB at 1 MHz,
-       -3.6 dB at the rfout loop's bandwidth (0.81 MHz), +3.3 dB at 1 GHz and -1.3 dB at
-       5.5 GHz, with a peak of +3.7 dB near 150 MHz (supply bench, schematic).
+       bypassed to vdd (xcbp), so that M2P's gate follows the supply. The supply bench puts a
+       tone on vdd and prints the gain to rfout. At typical it is -4.2 dB at 1 MHz, -4.6 dB
+       at the rfout loop's bandwidth (1.08 MHz), +4.7 dB at 1 GHz and -0.4 dB at 5.5 GHz,
+       with a peak of +5.2 dB near 160 MHz (supply bench).
      - The supply bench at every corner. No row reads it, and its figures are for the
        datasheet.
    * - V5
@@ -582,8 +598,7 @@ Figures in the fix column are from the schematic.
      - The what-if drew 9.3 mA, of which the RF branches took 7.2 mA, so the bias block took
        2.1 mA, four times its budget, because it still carried the cascode and bleed
        replicas. Shrinking the replicas fourfold doubles the spread in V3.
-     - lna_bias is budgeted at 0.6 mA including iref. Its replicas are 1/16 of M1, 1/40 of
-       M2N and 1/20 of M3, and V3 is checked with these ratios. It draws 0.50 mA at
-       typical (ac bench, schematic, ``supply_ma`` less ``i_m1_ma``, ``i_m2n_ma`` and
-       ``i_m3_ma``).
+     - lna_bias is budgeted at 0.6 mA including iref. Its replicas are 1/16 of M1, 1/38 of
+       M2N and 1/20 of M3, and V3 is checked with these ratios. It draws 0.55 mA at typical
+       (ac bench, ``supply_ma`` less ``i_m1_ma``, ``i_m2n_ma`` and ``i_m3_ma``).
      - The mc bench, and the ac bench's currents at every corner.

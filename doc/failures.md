@@ -461,3 +461,18 @@ measured moves gain at slow, flatness, S11 at fast, K and NF at typical against 
 about these figures, so no margin of 0.1 dB on gain at slow and NF at typical together was found.
 The sizes went into the schematics and the drawing, and the figures of the redrawn core are in
 the README.
+
+## rfout wiring over 10 fF, three drawings
+
+`make layout-caps` on each drawing of the core. The plan allows 10 fF of drawn capacitance at
+rfout beyond the devices, because the output pole near 5.3 GHz costs about 0.16 dB at 6 GHz for
+every 10 fF. The first drawing had 15.1 fF to all nets (8.0 fF to vss). Taking each part out of a
+copy of the drawing in turn put 10.9 fF in the metal3 sheet over the two rows with the drain
+columns and M2P's own drain to source coupling, 1.4 fF in the run out to R_L and 2.8 fF in R_L's
+lower head and its body. The second drawing set R_L 0.7 um from the NMOS row and narrowed the
+strap over its head in four steps, each as wide as the share of R_L's current it carries (14.7
+fF). The third, with the retuned sizes, moved M2P off-centre so that R_L's head meets the sheet
+directly (14.4 fF, 6.7 fF to vss, 4.0 fF to vdd, 1.2 fF to g2n and 1.1 fF to g2pi). Moving the
+TopMetal1 supply straps 1 um further from the sheet saved 0.2 fF and was dropped. The rest lies in
+the rows themselves, so the budget stays missed with this floorplan. Its cost is inside the gain
+figures of the extracted core, which meet the rows.

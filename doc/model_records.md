@@ -9,41 +9,41 @@ From `signoff sim signoff/lna.toml model --corner typical` (extracted core).
 
 | Figure | Value |
 |---|---|
-| a1_db | 12.68 |
-| a1_phase_deg | 112.7 |
-| h_in_db | -6.608 |
-| nf_db | 4.411 |
-| a1_fit_db | 12.66 |
-| a3 | 67.2 |
-| model_p1db_dbm | -10.98 |
-| validation_dbm | -13.87 |
-| transistor_gain_db | 12.15 |
-| model_gain_db | 12.18 |
-| gain_error_db | 0.03052 |
+| a1_db | 13.92 |
+| a1_phase_deg | 128.7 |
+| h_in_db | -7.675 |
+| nf_db | 3.923 |
+| a1_fit_db | 13.91 |
+| a3 | 93.12 |
+| model_p1db_dbm | -10.71 |
+| validation_dbm | -13.6 |
+| transistor_gain_db | 13.4 |
+| model_gain_db | 13.4 |
+| gain_error_db | 0.001026 |
 
 ## Compression
 
-Transistor gains are taken over 100 to 102 ns, the model bench's window, and again over 198 to 200 ns in the same run. The model column is the Icarus run at the same available power, and the whole model curve in 1 dB steps is in build/model/records/compression.csv.
+Transistor gains are taken over 60 to 62 ns, the model bench's window, and again over 198 to 200 ns in the same run. The model column is the Icarus run at the same available power, and the whole model curve in 1 dB steps is in build/model/records/compression.csv.
 
 | Input (dBm) | Model gain (dB) | Transistor gain (dB) | Transistor gain, later window (dB) | Model less transistor (dB) |
 |---|---|---|---|---|
-| -30 | 12.67 | 12.65 | 12.65 | 0.02 |
-| -24 | 12.63 | 12.62 | 12.62 | 0.02 |
-| -20 | 12.56 | 12.54 | 12.54 | 0.02 |
-| -17 | 12.44 | 12.42 | 12.42 | 0.02 |
-| -14 | 12.20 | 12.17 | 12.17 | 0.03 |
-| -12 | 11.90 | 11.87 | 11.86 | 0.03 |
-| -10 | 11.41 | 11.37 | 11.37 | 0.04 |
-| -8 | 10.57 | 10.57 | 10.57 | -0.01 |
-| -6 | 9.04 | 9.40 | 9.39 | -0.36 |
+| -30 | 13.91 | 13.89 | 13.89 | 0.02 |
+| -24 | 13.88 | 13.86 | 13.86 | 0.02 |
+| -20 | 13.81 | 13.80 | 13.80 | 0.01 |
+| -17 | 13.70 | 13.69 | 13.69 | 0.00 |
+| -14 | 13.47 | 13.45 | 13.44 | 0.02 |
+| -12 | 13.19 | 13.13 | 13.11 | 0.06 |
+| -10 | 12.73 | 12.59 | 12.55 | 0.14 |
+| -8 | 11.95 | 11.76 | 11.70 | 0.19 |
+| -6 | 10.55 | 10.60 | 10.54 | -0.05 |
 
 ## Compression and intercept points
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Input 1 dB compression point (dBm) | -10.97 | -11.14 |
-| IIP3, upper product (dBm) | -1.37 | -1.08 |
-| IIP3, lower product (dBm) | -1.38 | |
+| Input 1 dB compression point (dBm) | -10.73 | -11.12 |
+| IIP3, upper product (dBm) | -1.10 | 0.44 |
+| IIP3, lower product (dBm) | -1.11 | |
 
 The model's two tones are -30 dBm each at 5.4 and 5.5 GHz, as in the iip3 bench, and its compression points are read off its own curve, against its gain at the lowest level. The transistors' 1 dB point is interpolated between the single tones against the gain at the lowest of them.
 
@@ -51,8 +51,8 @@ The model's two tones are -30 dBm each at 5.4 and 5.5 GHz, as in the iip3 bench,
 
 | Run | Result |
 |---|---|
-| `signoff sim signoff/lna.toml model --corner typical --out build/model/records/bench` | passed, gain_error_db = 0.03052 |
-| `signoff sim signoff/lna.toml iip3 --corner typical --out build/model/records/iip3` | passed, iip3_dbm = -1.081 (extracted core) |
+| `signoff sim signoff/lna.toml model --corner typical --out build/model/records/bench` | passed, gain_error_db = 0.001026 |
+| `signoff sim signoff/lna.toml iip3 --corner typical --out build/model/records/iip3` | passed, iip3_dbm = 0.4431 (extracted core) |
 | ngspice on build/model/records/transistor/tone_70.sp (-30 dBm, extracted core) | passed |
 | ngspice on build/model/records/transistor/tone_76.sp (-24 dBm, extracted core) | passed |
 | ngspice on build/model/records/transistor/tone_80.sp (-20 dBm, extracted core) | passed |
