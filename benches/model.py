@@ -84,10 +84,26 @@ SMALL_SIGNAL = """\
   print nf_db
 """
 
-# Steps of 3 ps keep the damping of gear within 0.03 dB of the ac gain
+# Steps of 3 ps keep the damping of gear within 0.03 dB of the ac gain. The settling before the
+# windows runs at steps of up to 10 ps, and a 12 GHz pacing tone on a node of its own holds them
+# near 3 ps from 1 ns before the first window, as in the tran bench. That halves the run on the
+# extracted core and moved the gain in the window by under 0.01 dB at -24 and -10 dBm. The
+# figures are withheld when the saved steps average more than 3.5 ps.
+PACE = """\
+vpace pace 0 dc 0 sin(0 1 12g {saved}n)
+cpace pace 0 1p
+vstart start 0 pwl(0 0 {saved}n 0 {mark}n 1)
+rstart start 0 1k
+"""
+
 TONE = """\
   save v(rfin) v(rfout)
-  tran 1p {stop}n {saved}n 3p
+  tran 1p {stop}n {saved}n 10p
+  let window_step_ps = 1e12*(time[length(time) - 1] - time[0])/(length(time) - 1)
+  print window_step_ps
+  if window_step_ps gt 3.5
+    echo steps in the windows average more than 3.5 ps
+  else
   linearize
 
   * 5.5 GHz component over each window
@@ -155,10 +171,12 @@ def small_signal(folder, circuit):
 def tone(folder, circuit, name, dbm, windows=(WINDOW_NS,)):
     """Phasors at rfin and rfout for a 5.5 GHz tone of this available power, one ngspice run, in each window."""
     suffixes = [""] + [f"_{index}" for index in range(1, len(windows))]
-    body = TONE.format(stop=max(stop for _, stop in windows), saved=min(start for start, _ in windows) - 1)
+    saved = min(start for start, _ in windows) - 1
+    body = TONE.format(stop=max(stop for _, stop in windows), saved=saved)
     body += "".join(WINDOW.format(suffix=suffix, start=start, stop=stop) for suffix, (start, stop) in zip(suffixes, windows))
-    path = deck(folder, name, f"LNA single tone at {dbm:.2f} dBm available, 5.5 GHz", circuit,
-                f"vsource emf 0 dc 0 sin(0 {emf_amplitude(dbm):.6g} 5.5g)", body)
+    body += "  end\n"
+    source = f"vsource emf 0 dc 0 sin(0 {emf_amplitude(dbm):.6g} 5.5g)\n" + PACE.format(saved=saved, mark=saved + 0.001)
+    path = deck(folder, name, f"LNA single tone at {dbm:.2f} dBm available, 5.5 GHz", circuit, source, body)
     label = f"tone at {dbm:.2f} dBm"
     sums = printed(run(path, label), [f"{name}{suffix}" for suffix in suffixes for name in SUMS], label)
     found = []

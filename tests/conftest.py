@@ -12,8 +12,9 @@ def command_bench(name, tmp_path, monkeypatch):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     monkeypatch.setattr(module, "TOP", "")
+    # the solver options of signoff's own header, which the model bench's step pacing is set for
     header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
+    header.write_text("* no models\n.option method=gear reltol=1e-4\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return module

@@ -97,6 +97,16 @@ def test_cubic_amplifier(bench, monkeypatch, capsys):
     assert figures["gain_error_db"] < 0.02
 
 
+def test_coarse_steps_in_the_window_fail(bench, monkeypatch, capsys, tmp_path):
+    # trapezoidal steps at the default tolerance let the pacing tone through at about 10 ps
+    header = tmp_path / "coarse.spice"
+    header.write_text("* no models\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    status, figures = run(bench, monkeypatch, capsys, "model_cubic.spice")
+    assert status != 0
+    assert "gain_error_db" not in figures
+
+
 @pytest.mark.parametrize("netlist", ["model_garbled.spice", "model_expanding.spice", "no_such_netlist.spice"])
 def test_failures_print_no_gain_error(bench, monkeypatch, capsys, netlist):
     status, figures = run(bench, monkeypatch, capsys, netlist)

@@ -476,3 +476,16 @@ directly (14.4 fF, 6.7 fF to vss, 4.0 fF to vdd, 1.2 fF to g2n and 1.1 fF to g2p
 TopMetal1 supply straps 1 um further from the sheet saved 0.2 fF and was dropped. The rest lies in
 the rows themselves, so the budget stays missed with this floorplan. Its cost is inside the gain
 figures of the extracted core, which meet the rows.
+
+## Model bench three times slower on the extracted core
+
+Model bench at typical, extracted core. Each of its four single tones took about 47 s alone,
+because the whole 62 ns run stepped at the 3 ps limit, and the bench took 3 min 14 s beside other
+jobs against its 5-minute limit. Fix: the run steps at up to 10 ps while the couplers settle, and a
+12 GHz pacing tone with a breakpoint 1 ns before the window holds the steps near 3 ps from there,
+as in the tran bench. A tone then takes about 17 s at -24 dBm and 25 s at -10 dBm, and the gain in
+the window moved by under 0.01 dB against the 3 ps run at both levels (copies of the bench's own
+decks at typical). The pacing holds only with the solver options of sign-off (gear, reltol
+1e-4), so the bench withholds its figures when the saved steps average more than 3.5 ps, and its
+test with trapezoidal steps at the default tolerance must fail. The bench now takes about 85 s at
+typical beside the other benches, and its limit is 6 minutes.
