@@ -588,7 +588,7 @@ extracted, NF came to 3.98 dB at typical and 4.78 dB at slow, and S11 at fast to
        0.32 through R_L alone. No bench saw it, because vdd is ideal.
      - lna_core carries 30 pF of vdd-to-vss decoupling in ten cap_cmim plates, and vbp is
        bypassed to vdd (xcbp), so that M2P's gate follows the supply. The supply bench puts a
-       tone on vdd and prints the gain to rfout. At typical it is -4.2 dB at 1 MHz, -4.6 dB
+       tone on vdd and prints the gain to rfout. At typical it is -4.2 dB at 1 MHz, -4.0 dB
        at the rfout loop's bandwidth (1.08 MHz), +4.7 dB at 1 GHz and -0.4 dB at 5.5 GHz,
        with a peak of +5.2 dB near 160 MHz (supply bench).
      - The supply bench at every corner. No row reads it, and its figures are for the

@@ -14,12 +14,12 @@ From `signoff sim signoff/lna.toml model --corner typical` (extracted core).
 | h_in_db | -7.675 |
 | nf_db | 3.923 |
 | a1_fit_db | 13.91 |
-| a3 | 93.12 |
-| model_p1db_dbm | -10.71 |
-| validation_dbm | -13.6 |
-| transistor_gain_db | 13.4 |
+| a3 | 92.63 |
+| model_p1db_dbm | -10.69 |
+| validation_dbm | -13.58 |
+| transistor_gain_db | 13.39 |
 | model_gain_db | 13.4 |
-| gain_error_db | 0.001026 |
+| gain_error_db | 0.006145 |
 
 ## Compression
 
@@ -27,23 +27,23 @@ Transistor gains are taken over 60 to 62 ns, the model bench's window, and again
 
 | Input (dBm) | Model gain (dB) | Transistor gain (dB) | Transistor gain, later window (dB) | Model less transistor (dB) |
 |---|---|---|---|---|
-| -30 | 13.91 | 13.89 | 13.89 | 0.02 |
+| -30 | 13.91 | 13.88 | 13.88 | 0.02 |
 | -24 | 13.88 | 13.86 | 13.86 | 0.02 |
-| -20 | 13.81 | 13.80 | 13.80 | 0.01 |
-| -17 | 13.70 | 13.69 | 13.69 | 0.00 |
-| -14 | 13.47 | 13.45 | 13.44 | 0.02 |
+| -20 | 13.81 | 13.79 | 13.79 | 0.01 |
+| -17 | 13.70 | 13.69 | 13.69 | 0.01 |
+| -14 | 13.47 | 13.44 | 13.44 | 0.02 |
 | -12 | 13.19 | 13.13 | 13.11 | 0.06 |
-| -10 | 12.73 | 12.59 | 12.55 | 0.14 |
-| -8 | 11.95 | 11.76 | 11.70 | 0.19 |
-| -6 | 10.55 | 10.60 | 10.54 | -0.05 |
+| -10 | 12.74 | 12.59 | 12.55 | 0.14 |
+| -8 | 11.96 | 11.76 | 11.70 | 0.20 |
+| -6 | 10.57 | 10.60 | 10.54 | -0.03 |
 
 ## Compression and intercept points
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Input 1 dB compression point (dBm) | -10.73 | -11.12 |
-| IIP3, upper product (dBm) | -1.10 | 0.44 |
-| IIP3, lower product (dBm) | -1.11 | |
+| Input 1 dB compression point (dBm) | -10.70 | -11.09 |
+| IIP3, upper product (dBm) | -1.08 | 0.44 |
+| IIP3, lower product (dBm) | -1.09 | |
 
 The model's two tones are -30 dBm each at 5.4 and 5.5 GHz, as in the iip3 bench, and its compression points are read off its own curve, against its gain at the lowest level. The transistors' 1 dB point is interpolated between the single tones against the gain at the lowest of them.
 
@@ -51,7 +51,7 @@ The model's two tones are -30 dBm each at 5.4 and 5.5 GHz, as in the iip3 bench,
 
 | Run | Result |
 |---|---|
-| `signoff sim signoff/lna.toml model --corner typical --out build/model/records/bench` | passed, gain_error_db = 0.001026 |
+| `signoff sim signoff/lna.toml model --corner typical --out build/model/records/bench` | passed, gain_error_db = 0.006145 |
 | `signoff sim signoff/lna.toml iip3 --corner typical --out build/model/records/iip3` | passed, iip3_dbm = 0.4431 (extracted core) |
 | ngspice on build/model/records/transistor/tone_70.sp (-30 dBm, extracted core) | passed |
 | ngspice on build/model/records/transistor/tone_76.sp (-24 dBm, extracted core) | passed |
