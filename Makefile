@@ -23,7 +23,7 @@ build/xschem/%.spice: cells/%.sch
 
 # the main job: every typical bench but the mismatch run, with the row table
 TYPICAL_BENCHES := tran ac noise sparam iip3
-typical: netlists
+typical: netlists layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner typical --out build/typical/$$bench; \
 		test -f build/typical/$$bench/spec/table.md || exit 1; \
@@ -32,7 +32,7 @@ typical: netlists
 	@for bench in $(TYPICAL_BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md | grep -v 'not measured'; done
 
 # ac, noise and tran at the crossings that CI's corners leave out, recorded in doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) tools/crossings.py
 
 # what CI runs: unit tests of our own measurement code, the drawn core and our own check of the
@@ -108,5 +108,5 @@ kit-rules: build/layout/lna_core.gds
 # the model's compression curve and two-tone IIP3 beside the extracted core at typical, with the
 # iip3 bench (about 25 minutes), recorded in doc/model_records.md and build/model/records/compression.csv
 .PHONY: model-records
-model-records: netlists
+model-records: netlists layout
 	$(PYTHON) model/records.py

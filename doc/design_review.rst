@@ -191,9 +191,14 @@ keeps no device names.
    * - L7
      - minor
      - The planted fault on M3's coupler is caught by S11, not by the noise that it uncancels.
-     - Not changed, because the nf row still misses at slow and fast_hot. The fault is now a
-       slip in the drawn core (CC3's top plate fed from the rfin riser), since the schematic
-       of lna_core no longer reaches the simulation.
+     - Done once the nf rows were met. With the core drawn, the schematic of lna_core reaches
+       the simulation only through the extracted layout, so each circuit fault is entered in
+       the schematic and the layout's size table alike. The noise fault shortens M3's gate
+       feed RG3 from 10 um to 0.5 um (about 0.3 kOhm), which loads M3's gate and adds noise
+       that nothing cancels: NF rises from 3.98 to 4.22 dB at typical (noise bench), and the
+       fault is aimed at the row nf_typical. The gain fault shrinks M1's gate bypass CG1 to
+       15 um a side and is aimed at the row gain (11.96 dB at slow). Both are caught by
+       ``signoff run signoff/lna.toml --only faults``.
      - The fault's ``fails`` entry in ``signoff/lna.toml``.
    * - L8
      - minor

@@ -489,3 +489,16 @@ decks at typical). The pacing holds only with the solver options of sign-off (ge
 1e-4), so the bench withholds its figures when the saved steps average more than 3.5 ps, and its
 test with trapezoidal steps at the default tolerance must fail. The bench now takes about 85 s at
 typical beside the other benches, and its limit is 6 minutes.
+
+## Planted circuit faults not seen on the drawn core
+
+`bash .ci/run` on a fresh clone. Both circuit faults of signoff/lna.toml patched the schematics
+alone (M3's coupler moved from Y to X, and CG1 at 4.5 um a side). Once lna_core has a layout,
+the benches simulate its extracted netlist, so neither fault reached a bench, and the patched
+schematic no longer matched the drawing. Fix: each fault is entered in the schematic and in the
+layout's size table alike, so that the drawing still matches and the benches see the fault. A
+coupler on X has no short form in the drawing, and a smaller CC3 (12 um) moved NF by only
+0.02 dB, so the noise fault is now M3's gate feed RG3 at 0.5 um instead of 10 um (NF 4.22 dB at
+typical against 3.98 dB, noise bench, extracted). CG1 at 8 um a side left its gate tab off the
+plate, so the gain fault takes CG1 at 15 um (11.96 dB at slow against 12.08 dB). `signoff run
+signoff/lna.toml --only faults` catches both.
