@@ -487,8 +487,9 @@ as in the tran bench. A tone then takes about 17 s at -24 dBm and 25 s at -10 dB
 the window moved by under 0.01 dB against the 3 ps run at both levels (copies of the bench's own
 decks at typical). The pacing holds only with the solver options of sign-off (gear, reltol
 1e-4), so the bench withholds its figures when the saved steps average more than 3.5 ps, and its
-test with trapezoidal steps at the default tolerance must fail. The bench now takes about 85 s at
-typical beside the other benches, and its limit is 6 minutes.
+test with trapezoidal steps at the default tolerance must fail. The bench took 85 s at
+typical beside other jobs, and 70 to 76 s a corner in `bash .ci/run`, against a limit now set
+at 6 minutes.
 
 ## Planted circuit faults not seen on the drawn core
 
