@@ -106,7 +106,7 @@ kit-rules: build/layout/lna_core.gds
 	$(PYTHON_EXE) layout/kit_rules.py $<
 
 # the model's compression curve and two-tone IIP3 beside the extracted core at typical, with the
-# iip3 bench (about 25 minutes), recorded in doc/model_records.md and build/model/records/compression.csv
+# iip3 bench (about 16 minutes), recorded in doc/model_records.md and build/model/records/compression.csv
 .PHONY: model-records
 model-records: netlists layout
 	$(PYTHON) model/records.py

@@ -18,7 +18,7 @@ if $bias_ok eq 1
   let margin_m2n = v(rfout) - @n.xp2n.nsg13_lv_nmos[vdss]
   let margin_m2p = v(vdd) - v(rfout) - abs(@n.xp2p.nsg13_lv_pmos[vdss])
   let margin_m3 = v(rfout) - @n.xp3.nsg13_lv_nmos[vdss]
-  print bias_rfout bias_vbp bias_vg1 margin_m1 margin_m2n margin_m2p margin_m3
+  print margin_m1 margin_m2n margin_m2p margin_m3
 
   let supply_ma = -1e3*i(vdd)
   let i_m1_ma = 22e3*@n.xp1.nsg13_lv_nmos[ids]

@@ -85,16 +85,11 @@ SMALL_SIGNAL = """\
 """
 
 # Steps of 3 ps keep the damping of gear within 0.03 dB of the ac gain. The settling before the
-# windows runs at steps of up to 10 ps, and a 12 GHz pacing tone on a node of its own holds them
-# near 3 ps from 1 ns before the first window, as in the tran bench. That halves the run on the
-# extracted core and moved the gain in the window by under 0.01 dB at -24 and -10 dBm. The
-# figures are withheld when the saved steps average more than 3.5 ps.
-PACE = """\
-vpace pace 0 dc 0 sin(0 1 12g {saved}n)
-cpace pace 0 1p
-vstart start 0 pwl(0 0 {saved}n 0 {mark}n 1)
-rstart start 0 1k
-"""
+# windows runs at steps of up to 10 ps, and benches/pace.spice holds them near 3 ps from 1 ns
+# before the first window, as in the tran bench. That halves the run on the extracted core and
+# moved the gain in the window by under 0.01 dB at -24 and -10 dBm.
+PACE = """.param pace_start={saved}n
+.include pace.spice"""
 
 TONE = """\
   save v(rfin) v(rfout)
@@ -175,7 +170,7 @@ def tone(folder, circuit, name, dbm, windows=(WINDOW_NS,)):
     body = TONE.format(stop=max(stop for _, stop in windows), saved=saved)
     body += "".join(WINDOW.format(suffix=suffix, start=start, stop=stop) for suffix, (start, stop) in zip(suffixes, windows))
     body += "  end\n"
-    source = f"vsource emf 0 dc 0 sin(0 {emf_amplitude(dbm):.6g} 5.5g)\n" + PACE.format(saved=saved, mark=saved + 0.001)
+    source = f"vsource emf 0 dc 0 sin(0 {emf_amplitude(dbm):.6g} 5.5g)\n" + inline(PACE.format(saved=saved), HERE)
     path = deck(folder, name, f"LNA single tone at {dbm:.2f} dBm available, 5.5 GHz", circuit, source, body)
     label = f"tone at {dbm:.2f} dBm"
     sums = printed(run(path, label), [f"{name}{suffix}" for suffix in suffixes for name in SUMS], label)

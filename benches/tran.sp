@@ -14,19 +14,11 @@ xdut rfin rfout iref vdd 0 lna
 * -40 dBm available at 5.5 GHz, switched on at 8 us
 vsource emf 0 dc 0 sin(0 6.32m 5.5g 8u)
 
-* The start-up runs with steps of up to 2 ns. This 12 GHz tone on a node of its own starts
-* with the RF tone and makes the step control take steps of about 3 ps from then on. Steps
-* of 3 ps (1/60 of a period) keep the damping of gear within 0.03 dB of the ac gain, where
-* 6 ps lost 0.09 dB. The step it sets follows the method, reltol and trtol of the run, so
-* the figures are withheld when the steps in the window average more than 3.5 ps.
-vpace pace 0 dc 0 sin(0 1 12g 8u)
-cpace pace 0 1p
-
-* Steps of exactly 2 ns would sample both tones at the same phase (11 and 24 periods) and
-* never see them, as happened at fast_hot on the extracted core. The corner of this source
-* forces a breakpoint at 8 us, after which the step control starts small.
-vstart start 0 pwl(0 0 8u 0 8.001u 1)
-rstart start 0 1k
+* Steps of 3 ps (1/60 of a period) keep the damping of gear within 0.03 dB of the ac gain,
+* where 6 ps lost 0.09 dB. The start-up runs with steps of up to 2 ns, and the pacing takes
+* them down to about 3 ps from the tone's start.
+.param pace_start=8u
+.include pace.spice
 
 .control
 if $bias_ok eq 1
