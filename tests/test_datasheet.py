@@ -45,7 +45,7 @@ def test_run_list_known_answer():
         "signoff sim signoff/lna.toml ac noise --corner slow --schematic",
         "signoff sim tools/datasheet.toml pad --corner slow --at cpad_ff=0,50,100"]
     assert runs[1].benches == ["ac", "noise"] and runs[1].schematic and not runs[0].schematic
-    assert runs[0].folder == datasheet.ROOT / "build/datasheet/lna/ac/slow"
+    assert runs[0].folder == datasheet.ROOT / "build/tests/no_runs/lna/ac/slow"
     drawn, schematic = datasheet.groups(runs, "signoff/lna.toml", "ac")
     assert (drawn, schematic) == ([runs[0]], [runs[1]])
     assert datasheet.groups(runs, "signoff/lna.toml", "noise") == [[runs[1]]]
@@ -62,7 +62,7 @@ def test_garbled_or_missing_run_list_fails(tmp_path):
         datasheet.groups(runs, "signoff/lna.toml", "sparam")
     with pytest.raises(datasheet.DatasheetError, match="0 runs like .* at typical"):
         datasheet.at(datasheet.groups(runs, "signoff/lna.toml", "ac")[0], "typical")
-    with pytest.raises(datasheet.DatasheetError, match="build/datasheet/lna/ac/slow is missing"):
+    with pytest.raises(datasheet.DatasheetError, match="build/tests/no_runs/lna/ac/slow is missing"):
         datasheet.at(datasheet.groups(runs, "signoff/lna.toml", "ac")[0], "slow")
 
 
