@@ -113,7 +113,7 @@ typical, with R_B 0.19, R_d 0.17 and R_S2P 0.11 (`signoff sim tools/design.toml 
 typical --schematic`).
 
 The drawn core costs 0.49 dB of least gain, 0.13 dB of NF and 0.39 dB of S11 at typical against
-its schematic. `make layout-caps` gives the extracted wiring of the RF nets beside the estimates
+its schematic (the ac and noise lines of the table above, extracted against schematic). `make layout-caps` gives the extracted wiring of the RF nets beside the estimates
 that the schematic carried before the drawing:
 
 | Net | Estimate (fF) | To vss (fF) | To all nets (fF) |
