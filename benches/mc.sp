@@ -31,6 +31,12 @@ if $bias_ok eq 1
   let margin_m2p = v(vdd) - v(rfout) - abs(@n.xp2p.nsg13_lv_pmos[vdss])
   print bias_vbp margin_m2p
 
+  * the rfout loop's range: the OTA's NMOS output device pulls vbp down, so it leaves
+  * saturation first, and rfout stays near the set point only while it regulates
+  let margin_ota = v(xdut.vbp) - @n.xdut.xbias.xmlb.nsg13_lv_nmos[vdss]
+  let rfout_error_mv = 1e3*(v(rfout) - v(xdut.xbias.vset))
+  print margin_ota rfout_error_mv
+
   ac lin 21 5e9 6e9
   let zin = v(rfin)/(-i(vsource))
   let s11_max_db = vecmax(db((zin - 50)/(zin + 50)))
