@@ -31,7 +31,7 @@ typical: netlists layout
 	@echo; head -2 build/typical/tran/spec/table.md
 	@for bench in $(TYPICAL_BENCHES); do tail -n +3 build/typical/$$bench/spec/table.md | grep -v 'not measured'; done
 
-# ac, noise and tran at the crossings that CI's corners leave out, recorded in doc/crossings.md
+# ac, noise, tran, sparam and pad at the crossings that CI's corners leave out, recorded in doc/crossings.md
 crossings: netlists layout
 	$(PYTHON) tools/crossings.py
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Benches ac, noise and tran at the crossings of the specification's ranges that CI leaves out."""
+"""Benches ac, noise, tran, sparam and pad at the crossings of the specification's ranges that CI leaves out."""
 
 import argparse
 import pathlib
@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "crossings"
 CONFIG = OUT / "lna.toml"
+# the sign-off configuration with the pad bench of the datasheet
+BASE = "tools/datasheet.toml"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 
 # name, process, vdd, temp, passives
@@ -21,8 +23,12 @@ CROSSINGS = [
     ("fs_low_hot_wcs", "fs", 1.08, 85, "wcs"),
     ("ss_high_cold_bcs", "ss", 1.32, -40, "bcs"),
     ("ff_high_hot_bcs", "ff", 1.32, 85, "bcs"),
+    ("ff_high_cold_wcs", "ff", 1.32, -40, "wcs"),
 ]
-BENCHES = ("ac", "noise", "tran")
+BENCHES = ("ac", "noise", "tran", "sparam", "pad")
+
+# the pad bench runs once for each added capacitance at rfin, in fF
+PADS = (50, 100)
 
 # bench, figure, column title
 FIGURES = [
@@ -31,7 +37,11 @@ FIGURES = [
     ("ac", "flatness_db", "flatness (dB)"),
     ("ac", "s11_max_db", "S11 max (dB)"),
     ("noise", "nf_max_db", "NF max (dB)"),
+    ("sparam", "k_min", "K min"),
+    ("sparam", "delta_max", "delta max"),
 ]
+FIGURES += [("pad", f"{name}_{pad}ff", f"{title}, {pad} fF at rfin (dB)")
+            for pad in PADS for name, title in (("s11_max_db", "S11 max"), ("nf_max_db", "NF max"))]
 
 # every margin_NAME that the ac bench prints gets a column
 MARGIN = re.compile(r"margin_(\w+)")
@@ -41,7 +51,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 def write_config():
     OUT.mkdir(parents=True, exist_ok=True)
-    lines = ['include = "signoff/lna.toml"']
+    lines = [f'include = "{BASE}"']
     for name, process, vdd, temp, passives in CROSSINGS:
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
                   *(f'{part} = "{passives}"' for part in ("res", "cap", "hbt"))]
@@ -70,6 +80,8 @@ def run(crossing, bench):
     out = OUT / crossing / bench
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", crossing, "-j", "1",
                "--out", str(out.relative_to(ROOT))]
+    if bench == "pad":
+        command += ["--at", "cpad_ff=" + ",".join(str(pad) for pad in PADS)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     except subprocess.TimeoutExpired:
@@ -78,15 +90,19 @@ def run(crossing, bench):
     netlists = netlists[1] if netlists else ""
 
     # signoff sim exits 1 when a row is missed, so its own line tells a fault from figures
-    said = re.search(rf"(?m)^{bench} {crossing}: (.*)$", done.stdout)
-    if not said or not re.match(r"\w+=", said[1]):
-        last = (said[1] if said else (done.stdout + done.stderr).strip().split("\n")[-1]) or "no output"
-        return {}, [last[:160]], netlists
+    runs = [(f" cpad_ff={pad:.1f}", f"_cpad_ff_{pad:.1f}", f"_{pad}ff") for pad in PADS] if bench == "pad" else [("", "", "")]
+    figures, notes = {}, []
+    for said_at, folder, suffix in runs:
+        said = re.search(rf"(?m)^{bench} {crossing}{said_at}: (.*)$", done.stdout)
+        if not said or not re.match(r"\w+=", said[1]):
+            last = (said[1] if said else (done.stdout + done.stderr).strip().split("\n")[-1]) or "no output"
+            return {}, [last[:160]], netlists
 
-    log = out / "spec" / bench / crossing / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    figures = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text)}
-    notes = [line.strip() for line in text.split("\n") if re.search(r"out of window|off the operating point", line)]
+        log = out / "spec" / bench / (crossing + folder) / "run.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        found = re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text)
+        figures.update({name.lower() + suffix: float(value) for name, value in found})
+        notes += [line.strip() for line in text.split("\n") if re.search(r"out of window|off the operating point", line)]
     return figures, notes, netlists
 
 
@@ -128,11 +144,17 @@ def main():
     corners += [f"| {name} | {process} | {vdd:g} | {temp:g} | {passives} |" for name, process, vdd, temp, passives in CROSSINGS]
     margins = [name for (_, bench), (figures, _, _) in zip(points, results) if bench == "ac" for name in figures if MARGIN.fullmatch(name)]
     columns = FIGURES + [("ac", name, f"{MARGIN.fullmatch(name)[1].upper()} margin (V)") for name in dict.fromkeys(margins)]
-    titles = [title + (f", {bound_text(bounds[key])}" if (key := f"{bench}.{name}") in bounds else "") for bench, name, title in columns]
-    rows = ["| Crossing | Bench | " + " | ".join(titles) + " | Notes |", "|" + "---|" * (len(columns) + 3)]
+    by_crossing = {}
     for (crossing, bench), (figures, notes, _) in zip(points, results):
-        cells = [cell(figures.get(name), bounds.get(f"{bench}.{name}")) if owner == bench else "" for owner, name, _ in columns]
-        rows.append(f"| {crossing} | {bench} | " + " | ".join(cells) + f" | {'; '.join(notes)} |")
+        by_crossing.setdefault(crossing, {})[bench] = (figures, notes)
+    names = [crossing[0] for crossing in CROSSINGS]
+    rows = ["| Figure | Bound | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 2)]
+    for bench, name, title in columns:
+        bound = bounds.get(f"{bench}.{name}")
+        cells = [cell(by_crossing[crossing][bench][0].get(name), bound) for crossing in names]
+        rows.append(f"| {title} ({bench}) | {bound_text(bound) if bound else ''} | " + " | ".join(cells) + " |")
+    notes = [f"- {crossing}, {bench}: {note}" for crossing in names for bench in BENCHES
+             for note in by_crossing[crossing][bench][1]]
 
     # signoff names the cells that it took from their schematics
     named = {cell for netlist in netlists for cell in re.findall(r"\w+", netlist.split("chematic of", 1)[-1])} \
@@ -146,18 +168,20 @@ def main():
         f"The figures come from `signoff sim` on the circuit of {source}, {' and '.join(netlists).lower()}.{wire_loads}",
         "",
         "CI's corners leave these crossings of supply, temperature, process and passives out.",
-        "Each runs the ac, noise and tran benches once, with the netlists and models of sign-off.",
+        "Each runs the ac, noise, tran and sparam benches once, and the pad bench of the datasheet with",
+        f"{' and '.join(str(pad) for pad in PADS)} fF added at rfin, with the netlists and models of sign-off.",
         "",
         *corners,
         "",
         "A figure is marked against the rows of signoff/lna.limits.toml that hold at every corner,",
-        "whose bounds stand in the column titles.",
+        "whose bounds stand in the second column.",
         "The bias margins are the headroom above V_DSAT that the ac bench prints for each device at its",
         "operating point, and have no row of their own. A negative margin means the device is in triode.",
         "A figure that its bench did not print is marked failed.",
         "",
         *rows,
         "",
+        *(["Notes from the benches:", "", *notes, ""] if notes else []),
     ])
     pathlib.Path(args.table).write_text(text)
     print("\n".join(rows))
