@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := lna_cg lna_cancel lna_combiner
+LEAVES := lna_cg lna_cancel lna_combiner lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 

@@ -1,6 +1,6 @@
 LNA small-signal gain with the extracted core and the bias block's schematic
 .include ../cells/lna.spice
-.include ../cells/lna_bias.spice
+.include ../build/xschem/lna_bias.spice
 .include fixture.spice
 .include bias_check.spice
 

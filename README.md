@@ -155,14 +155,14 @@ corners.
 | lna_cg | cells/lna_cg.sch | M1, R_B, R_d, gate feed and 3 pF bypass |
 | lna_cancel | cells/lna_cancel.sch | M2N with C_c2n and R_g2n, M2P with C_c2p, R_g2p and R_S2P |
 | lna_combiner | cells/lna_combiner.sch | M3 with C_c3 and R_g3, and R_L |
-| lna_bias | cells/lna_bias.spice | iref mirror, replicas of M1, M2N and M3, beta multiplier, set point and the rfout loop |
+| lna_bias | cells/lna_bias.sch | iref mirror, replicas of M1, M2N and M3, beta multiplier, set point and the rfout loop |
 | lna_core | cells/lna_core.spice, layout/lna_core.tcl | the three RF leaves and 30 pF of supply decoupling, drawn |
 | lna | cells/lna.spice | lna_core and lna_bias |
 
-The three RF leaves are hand-drawn in xschem with the kit's symbols and are netlisted by
-`make netlists`. The three SPICE files are hand-written. lna_bias draws 0.55 mA at typical,
-iref included (the ac bench's supply current less the currents of M1, M2N and M3, extracted
-core).
+The three RF leaves and lna_bias are hand-drawn in xschem with the kit's symbols and are
+netlisted by `make netlists`. The two SPICE files are hand-written. lna_bias draws 0.55 mA at
+typical, iref included (the ac bench's supply current less the currents of M1, M2N and M3,
+extracted core).
 
 ![lna_core layout](doc/lna_core_layout.png)
 
