@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/probes.spice
 
 # xschem exits 1 with no netlist when $HOME/.xschem is missing, and parallel runs
 # need the undo buffer in memory
@@ -20,6 +20,14 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the sizes of lna_core for the layout and for the benches' finger copies, from the netlists
+CORE_NETLISTS := $(NETLISTS) cells/lna_core.spice
+build/xschem/probes.spice: layout/sizes.py $(CORE_NETLISTS)
+	$(PYTHON) layout/sizes.py probes $@ $(CORE_NETLISTS)
+
+build/layout/sizes.tcl: layout/sizes.py $(CORE_NETLISTS)
+	$(PYTHON) layout/sizes.py tcl $@ $(CORE_NETLISTS)
 
 # the main job: every typical bench but the mismatch run, with the row table
 TYPICAL_BENCHES := tran ac noise sparam iip3
@@ -50,7 +58,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-png layout-caps
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py build/layout/sizes.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/layout/magic.log 2>&1
 	@grep 'magic drc' build/layout/magic.log

@@ -2,7 +2,7 @@ LNA small-signal gain and input match
 .include ../cells/lna.spice
 .include fixture.spice
 .include bias_check.spice
-.include probes.spice
+.include ../build/xschem/probes.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -12,8 +12,7 @@ xdut rfin rfout iref vdd 0 lna
 .control
 if $bias_ok eq 1
 
-  * headroom and current of the RF devices, from the finger copies; M1 has 22 fingers,
-  * M2N 36, M2P 38 and M3 10
+  * headroom and current of the RF devices, from the finger copies and their finger counts
   let margin_m1 = v(xdut.xcore.y) - v(rfin) - @n.xp1.nsg13_lv_nmos[vdss]
   let margin_m2n = v(rfout) - @n.xp2n.nsg13_lv_nmos[vdss]
   let margin_m2p = v(vdd) - v(rfout) - abs(@n.xp2p.nsg13_lv_pmos[vdss])
@@ -21,10 +20,10 @@ if $bias_ok eq 1
   print margin_m1 margin_m2n margin_m2p margin_m3
 
   let supply_ma = -1e3*i(vdd)
-  let i_m1_ma = 22e3*@n.xp1.nsg13_lv_nmos[ids]
-  let i_m2n_ma = 36e3*@n.xp2n.nsg13_lv_nmos[ids]
-  let i_m2p_ma = 38e3*abs(@n.xp2p.nsg13_lv_pmos[ids])
-  let i_m3_ma = 10e3*@n.xp3.nsg13_lv_nmos[ids]
+  let i_m1_ma = 1e3*v(fingers_m1)*@n.xp1.nsg13_lv_nmos[ids]
+  let i_m2n_ma = 1e3*v(fingers_m2n)*@n.xp2n.nsg13_lv_nmos[ids]
+  let i_m2p_ma = 1e3*v(fingers_m2p)*abs(@n.xp2p.nsg13_lv_pmos[ids])
+  let i_m3_ma = 1e3*v(fingers_m3)*@n.xp3.nsg13_lv_nmos[ids]
   print supply_ma i_m1_ma i_m2n_ma i_m2p_ma i_m3_ma
 
   * band, 50 MHz steps

@@ -2,7 +2,7 @@ LNA match and noise on one mismatch sample
 .include ../cells/lna.spice
 .include fixture.spice
 .include bias_check.spice
-.include probes.spice
+.include ../build/xschem/probes.spice
 
 * signoff loads the kit's mismatch sections for a deck that sets this
 .param mc_mm_switch=1

@@ -193,7 +193,7 @@ keeps no device names.
      - The planted fault on M3's coupler is caught by S11, not by the noise that it uncancels.
      - Done once the nf rows were met. With the core drawn, the schematic of lna_core reaches
        the simulation only through the extracted layout, so each circuit fault is entered in
-       the schematic and the layout's size table alike. The noise fault shortens M3's gate
+       a schematic, whose netlist the layout takes its sizes from. The noise fault shortens M3's gate
        feed RG3 from 10 um to 0.5 um (about 0.3 kOhm), which loads M3's gate and adds noise
        that nothing cancels: NF rises from 3.98 to 4.22 dB at typical (noise bench), and the
        fault is aimed at the row nf_typical. The gain fault shrinks M1's gate bypass CG1 to

@@ -7,38 +7,36 @@ set bottom(CC2N) g2n
 set bottom(CC2P) g2p
 set bottom(CC3) g3
 
-# Sizes from the schematics, with w and l in um and n fingers for a MOS, and the DC
-# current in mA at the worst of the five corners. A retune is drawn by changing this
-# table alone. M2N is drawn in two halves either side of M3, which LVS merges again,
-# so each half takes half of M2N's fingers and current. R_L carries
-# I(M2N) + I(M3) - I(M2P).
-set sizes {
-    M1   nmos   44    0.13 22  0.99
-    M2NA nmos   45    0.13 18  3.61
-    M2NB nmos   45    0.13 18  3.61
-    M3   nmos   22    0.13 10  1.69
-    M2P  pmos   95    0.13 38  7.08
-    CG1  cmim   45    45    1  0
-    CC2N cmim   41    41    1  0
-    CC2P cmim   32    32    1  0
-    CC3  cmim   20    20    1  0
-    CDEC cmim   45    45    1  0
-    RD   rppd    5    4     1  0
-    RB   rppd   10   10     1  0
-    RL   rppd   10   11.5   1  2.8
-    RG1  rppd    0.5 10     1  0
-    RG2N rppd    0.5 10     1  0
-    RG2P rppd    0.5 10     1  0
-    RG3  rppd    0.5 10     1  0
-    RS2P rsil    2    5     1  0
+# Sizes come from the netlists of the schematics through layout/sizes.py, which writes
+# the table that is sourced here (make layout). A retune is drawn by changing the
+# schematics alone.
+source build/layout/sizes.tcl
+
+# DC current in mA at the worst of the five corners, for the straps and cuts. Each M2N
+# half takes half of M2N's current, and R_L carries I(M2N) + I(M3) - I(M2P).
+array set amps {
+    M1   0.99
+    M2NA 3.61
+    M2NB 3.61
+    M3   1.69
+    M2P  7.08
+    RL   2.8
 }
-foreach {name type width length count current} $sizes {
+foreach name [array names amps] {
+    if {[lsearch -exact $sizes $name] < 0} {
+        error "$name: a current is given for a device that the sizes do not hold"
+    }
+}
+foreach {name type width length count} $sizes {
     set kind($name) $type
     set w($name) $width
     set l($name) $length
     set n($name) $count
-    set amps($name) $current
-    set ifinger($name) [expr {double($current) / $count}]
+    if {![info exists amps($name)]} {
+        if {$type in {nmos pmos}} { error "$name: no DC current given" }
+        set amps($name) 0
+    }
+    set ifinger($name) [expr {double($amps($name)) / $count}]
 }
 
 # Straps and cuts are sized for 20 percent more than the DC current against the average
@@ -541,23 +539,27 @@ head RL $rlleft $rltop
 riser $rlleft [expr {$rltop - 0.2}] $rlright [expr {$rltop + 0.7}]
 rect metal6 [expr {$rlleft - 0.45}] [lindex $vddstrap 0] [expr {$rlright + 0.45}] [expr {$rltop + 1.15}]
 
-# decoupling: two rows of five plates
+# decoupling: the plates in two rows
+if {$n(CDEC) % 2} {
+    error "CDEC: $n(CDEC) plates do not fill two rows"
+}
 set decpitch [expr {$w(CDEC) + 1.2 + 2.0}]
 set decrows [list [expr {-2.0 - $w(CDEC) - 1.2}] 1.0]
+set columns [expr {$n(CDEC) / 2}]
 set index 0
 foreach y $decrows {
-    for {set column 0} {$column < 5} {incr column} {
+    for {set column 0} {$column < $columns} {incr column} {
         incr index
         set w(CDEC$index) $w(CDEC)
         set l(CDEC$index) $l(CDEC)
         cap CDEC$index [expr {$decleft + $column * $decpitch}] $y
     }
 }
-set decright [expr {$decleft + 5 * $decpitch - 2.0}]
+set decright [expr {$decleft + $columns * $decpitch - 2.0}]
 set dectop [expr {[lindex $decrows 1] + $w(CDEC) + 1.2}]
 set decbottom [lindex $decrows 0]
 rect metal5 $decleft $decbottom $decright $dectop
-for {set column 0} {$column < 5} {incr column} {
+for {set column 0} {$column < $columns} {incr column} {
     set middle [expr {$decleft + $column * $decpitch + ($w(CDEC) + 1.2) / 2}]
     rect metal6 [expr {$middle - 5.0}] [expr {$decbottom + 1.0}] [expr {$middle + 5.0}] [expr {$dectop - 1.0}]
 }

@@ -191,13 +191,22 @@ at one corner, while designing:
 
     signoff sim signoff/lna.toml noise --corner typical
 
-`layout/lna_core.tcl` is one Magic script that places every device of the core from a size
-table at its top. `make layout` writes its GDS under build/, `make layout-caps` extracts it and
-prints the wiring capacitance of its RF nets, `make layout-png` renders
-`doc/lna_core_layout.png`, and `make kit-rules` runs our own check of the kit's rules LU.b and
-wide-metal spacing on it. The benches read the headroom and current of M1, M2N, M2P and M3 from
-one finger of each beside the circuit (`benches/probes.spice`), because the extracted core keeps
-no device names. The noise split by device runs on the schematic through `tools/design.toml`.
+`layout/lna_core.tcl` is one Magic script that places every device of the core. The sizes have
+one source, the schematics (and `cells/lna_core.spice` for the decoupling). `layout/sizes.py`
+reads the netlists that xschem writes and `cells/lna_core.spice`, and writes the size table
+that the script sources
+(`build/layout/sizes.tcl`, with M2N split into the halves M2NA and M2NB). It also writes one
+finger of each of M1, M2N, M2P and M3 with its finger count (`build/xschem/probes.spice`), from
+which the ac and mc benches read the headroom and current of each device, because the extracted
+core keeps no device names. The finger counts reach the control block as node voltages (for
+example `v(fingers_m1)`). `make netlists` writes the finger copies and `make layout` the size
+table, so a resize is made in a schematic alone. The worst-corner DC currents, which size the
+straps and cuts, are layout inputs and stay in the script, keyed by device name.
+
+`make layout` writes the GDS under build/, `make layout-caps` extracts it and prints the wiring
+capacitance of its RF nets, `make layout-png` renders `doc/lna_core_layout.png`, and `make
+kit-rules` runs our own check of the kit's rules LU.b and wide-metal spacing on it. The noise
+split by device runs on the schematic through `tools/design.toml`.
 
 The loop bench (`benches/loop.py`) measures the IP's feedback loops: the rfout loop and the
 cascoded replicas of M2N and M3. Each loop is opened at one terminal of a device or cell, in
@@ -228,10 +237,10 @@ runs every bench at every corner on the drawn core and on the schematic and rege
 | Folder | Contents |
 |---|---|
 | cells/ | schematics and hand-written SPICE of the IP |
-| benches/ | ngspice decks (tran, ac, noise, sparam, mc, iip3, supply, the core's own ac, the noise split, the datasheet's pad and curves) with their shared fixture, bias check and finger copies, and the loop-gain and model scripts |
+| benches/ | ngspice decks (tran, ac, noise, sparam, mc, iip3, supply, the core's own ac, the noise split, the datasheet's pad and curves) with their shared fixture and bias check, and the loop-gain and model scripts |
 | signoff/ | sign-off configurations of the LNA and of the core, the locked limits and the open items |
 | model/ | the real-number model, its Icarus testbenches, the fit of a3 and the long records |
-| layout/ | the Magic script of the core and its GDS, capacitance, kit-rule and picture steps |
+| layout/ | the Magic script of the core, the generator of its size table and finger copies, and its GDS, capacitance, kit-rule and picture steps |
 | tools/ | the noise split configuration, the crossings run and the datasheet generator |
 | tests/ | tests of our own measurement code, their cases and the planted faults |
 | doc/ | datasheet with its plots, design review, design failures, the crossings table, the model records and the layout picture |

@@ -409,10 +409,12 @@ devices need more gm at no more C_gd, which this form does not give.
 Extracted core at every corner. The ac and mc benches read V_DSAT and current of M1, M2N, M2P
 and M3 by device name, and the extracted core is flat and split finger by finger, so ngspice
 stopped with "no such device or model name" and the ac rows were not measured at all. Fix: each
-bench carries one finger of each RF device beside the circuit (benches/probes.spice), held at its
-device's terminal voltages through unity VCVSs, and scales the finger's current by the finger
-count. On the schematic the copies agree with the devices to within 0.01 % (ac bench at typical,
-`--schematic`). In the mc bench the copy of M2P draws its own mismatch, a few mV of V_DSAT.
+bench carries one finger of each RF device beside the circuit, held at its device's terminal
+voltages through unity VCVSs, and scales the finger's current by the finger count. The copies
+and their finger counts are now written from the netlists by `layout/sizes.py`
+(build/xschem/probes.spice). On the schematic the copies agree with the devices to within 0.01 %
+(ac bench at typical, `--schematic`). In the mc bench the copy of M2P draws its own mismatch, a
+few mV of V_DSAT.
 
 ## tran bench blind to its tones at fast_hot
 
@@ -502,4 +504,5 @@ coupler on X has no short form in the drawing, and a smaller CC3 (12 um) moved N
 0.02 dB, so the noise fault is now M3's gate feed RG3 at 0.5 um instead of 10 um (NF 4.22 dB at
 typical against 3.98 dB, noise bench, extracted). CG1 at 8 um a side left its gate tab off the
 plate, so the gain fault takes CG1 at 15 um (11.96 dB at slow against 12.08 dB). `signoff run
-signoff/lna.toml --only faults` catches both.
+signoff/lna.toml --only faults` catches both. The layout has since taken its sizes from the
+netlists, so each fault now patches the schematic alone and draws the same GDS as before.
