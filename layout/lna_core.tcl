@@ -151,6 +151,11 @@ proc bands {name x y ends upper lower uband lband} {
     set f $finger($name)
     set end [expr {$f / 2 - 0.15}]
     set diffusion [expr {$kind($name) eq "pmos" ? "pdiff" : "ndiff"}]
+
+    # a column shared by two fingers carries both their currents
+    set current [expr {2 * $ifinger($name)}]
+    set upper [reach $upper $end $uband $current]
+    set lower [reach $lower $end $lband $current]
     select cell $name
     edit
     for {set column 0} {$column <= $n($name)} {incr column} {
@@ -193,17 +198,43 @@ proc bands {name x y ends upper lower uband lband} {
         rect via2 [expr {$cx - 0.1}] [expr {$y + $side * ($inner + 0.045)}] [expr {$cx + 0.1}] [expr {$y + $side * ($outer - 0.045)}]
     }
 
-    # a column shared by two fingers carries both their currents
-    set column [expr {2 * $ifinger($name)}]
     foreach range [list $upper $lower] band [list $uband $lband] {
         lassign $range from to
         lassign $band inner outer
         set via1 [fit [expr {min($to, $end, $outer - 0.045) - max(0.165, $from)}]]
         set via2 [fit [expr {$outer - $inner - 0.09}]]
-        if {$via1 < [cuts via1 $column] || $via2 < [cuts via2 $column]} {
-            error "$name: $via1 via1 and $via2 via2 a column are too few for $column mA"
+        if {$via1 < [cuts via1 $current] || $via2 < [cuts via2 $current]} {
+            error "$name: $via1 via1 and $via2 via2 a column are too few for $current mA"
         }
     }
+}
+
+# Source band {inner outer} on the gate strap's side, as far out as the strap lets its
+# metal2 columns run and two via2 cuts deep
+proc sourceband {name} {
+    global finger
+    set outer [expr {$finger($name) / 2 - 0.135}]
+    return [list [expr {min(0.4, $outer - 0.705)}] $outer]
+}
+
+# A cut-back span {from to} reaches further in on a short finger, so that the column
+# keeps the via1 cuts its current needs and its metal1 keeps 0.6 um of length (M1.d)
+proc reach {range end band current} {
+    lassign $range from to
+    lassign $band inner outer
+    set top [expr {min($to, $end, $outer - 0.045)}]
+    set need [expr {0.41 * [cuts via1 $current] - 0.21}]
+    if {[fit [expr {$top - max(0.165, $from)}]] < [cuts via1 $current]} {
+        set from [expr {$top - $need - 0.01}]
+    }
+    set metal [expr {$to < $end ? $to + 0.05 : $end + 0.15}]
+    return [list [expr {min($from, $metal - 0.55)}] $to]
+}
+
+# the TopVia1 cut that taps places in a band {low high}
+proc topcut {low high} {
+    set middle [expr {($low + max($high, $low + 0.62)) / 2}]
+    return [list [expr {$middle - 0.21}] [expr {$middle + 0.21}]]
 }
 
 # Via stacks from a metal3 band {low high} up to TopMetal1, spread over each stretch
@@ -329,11 +360,13 @@ mos M2NB $x2 0 -1
 mos M2P $xp $yp 1
 set drain {0.4 1.05}
 set source {-0.35 9}
-set m3source {0.26 0.965}
-bands M2NA -$x2 0 lower $drain $source $drainband {0.4 1.115}
+set nsource [sourceband M2NA]
+set m3source [sourceband M3]
+set psource [sourceband M2P]
+bands M2NA -$x2 0 lower $drain $source $drainband $nsource
 bands M3 0 0 lower {0.3 0.95} $source $drainband $m3source
-bands M2NB $x2 0 lower $drain $source $drainband {0.4 1.115}
-bands M2P $xp $yp upper $source $drain {0.4 1.115} $drainband
+bands M2NB $x2 0 lower $drain $source $drainband $nsource
+bands M2P $xp $yp upper $source $drain $psource $drainband
 
 # rfout: one metal3 sheet over both drain bands, with R_L's lower head along its upper
 # edge. M2P's current crosses straight down to M2N, so the sheet only carries R_L's
@@ -361,24 +394,28 @@ pin rfout metal3 [expr {$rowend - 0.5}] [expr {[lindex $sheet 0] + 0.3}]
 
 # vss: NMOS sources up to a TopMetal1 strap, substrate ties at both row ends
 set tiex [expr {$rowend + 0.9}]
-rect metal3 -$tiex -0.4 $tiex -1.115
-rect metal3 -$h3 -[lindex $m3source 0] $h3 -1.115
+lassign $nsource ninner nouter
+set nouter [expr {max($nouter, [lindex $m3source 1])}]
+rect metal3 -$tiex -$ninner $tiex -$nouter
+rect metal3 -$h3 -[lindex $m3source 0] $h3 -[lindex $m3source 1]
 foreach side {-1 1} {
     tie [expr {$side * $tiex}] -1.2 0.3
-    stack 1 3 [expr {$side * $tiex - 0.15}] -1.115 [expr {$side * $tiex + 0.15}] -0.4
+    stack 1 3 [expr {$side * $tiex - 0.15}] -$nouter [expr {$side * $tiex + 0.15}] -$ninner
 }
-set vssstrap {-0.05 -2.6}
-taps -1.115 -0.4 [expr {$ifinger(M2NA) / $pitch}] [list -$rowend $rowend]
+# the strap keeps 0.45 um of TopMetal1 past the taps' cuts (TV1.d)
+set vssstrap [list [expr {max(-0.05, [lindex [topcut -[lindex $nsource 1] -$ninner] 1] + 0.45)}] -2.6]
+taps -[lindex $nsource 1] -$ninner [expr {$ifinger(M2NA) / $pitch}] [list -$rowend $rowend]
 
 # vdd: M2P's sources up to a TopMetal1 strap, n-well taps at both ends
 rect nwell [expr {$xp - $wellx - 0.5}] [expr {$yp - $fp / 2 - 0.31}] [expr {$xp + $wellx + 0.5}] [expr {$yp + $fp / 2 + 0.31}]
-rect metal3 [expr {$xp - $wellx - 0.3}] [expr {$yp + 0.4}] [expr {$xp + $wellx + 0.3}] [expr {$yp + 1.115}]
+lassign $psource pinner pouter
+rect metal3 [expr {$xp - $wellx - 0.3}] [expr {$yp + $pinner}] [expr {$xp + $wellx + 0.3}] [expr {$yp + $pouter}]
 foreach side {-1 1} {
     tie [expr {$xp + $side * $wellx}] [expr {$yp - 0.3}] [expr {$yp + 1.0}] nsd nsc
-    stack 1 3 [expr {$xp + $side * $wellx - 0.15}] [expr {$yp + 0.4}] [expr {$xp + $side * $wellx + 0.15}] [expr {$yp + 1.0}]
+    stack 1 3 [expr {$xp + $side * $wellx - 0.15}] [expr {$yp + $pinner}] [expr {$xp + $side * $wellx + 0.15}] [expr {$yp + min($pouter, 1.0)}]
 }
-set vddstrap [list [expr {$yp + 0.05}] [expr {$yp + 2.4}]]
-taps [expr {$yp + 0.4}] [expr {$yp + 1.115}] [expr {$ifinger(M2P) / $pitch}] [list [expr {$xp - $hp}] [expr {$xp + $hp}]]
+set vddstrap [list [expr {min($yp + 0.05, [lindex [topcut [expr {$yp + $pinner}] [expr {$yp + $pouter}]] 0] - 0.45)}] [expr {$yp + 2.4}]]
+taps [expr {$yp + $pinner}] [expr {$yp + $pouter}] [expr {$ifinger(M2P) / $pitch}] [list [expr {$xp - $hp}] [expr {$xp + $hp}]]
 
 # M1 left of the output rows, gate strap below, metal3 bands sized for its current
 set y1 1.5
@@ -386,8 +423,9 @@ set x1 [expr {-$rowend - 10.8}]
 mos M1 $x1 $y1 -1
 set m1band [expr {ceil([span metal3 $amps(M1)] / 0.01) * 0.01}]
 set m1drain [list 0.55 [expr {0.55 + $m1band}]]
-set m1source [list 0.55 [expr {0.55 + $m1band}]]
-bands M1 $x1 $y1 lower {0.4 0.85} $source $m1drain [list 0.55 [expr {$finger(M1) / 2 - 0.135}]]
+set m1vias [list [expr {min(0.55, $finger(M1) / 2 - 0.45)}] [expr {$finger(M1) / 2 - 0.135}]]
+set m1source [list [lindex $m1vias 0] [expr {[lindex $m1vias 0] + $m1band}]]
+bands M1 $x1 $y1 lower {0.4 0.85} $source $m1drain $m1vias
 set m1left [expr {$x1 - $h1}]
 set m1right [expr {$x1 + $h1}]
 set m1tie [expr {$m1left - 0.85}]
@@ -467,6 +505,9 @@ set rbright [expr {[lindex $xrun 0] - 0.7}]
 set rbleft [expr {$rbright - $w(RB)}]
 set rbfoot -1.9
 set rbtop [res RB $rbleft $rbfoot]
+if {$rbtop + 0.3 > $y2p - 1.0} {
+    error "RB: upper head at [format %.2f $rbtop] um is beyond the rfin run"
+}
 head RB $rbleft $rbtop
 rect metal3 $rbleft [expr {$rbtop - 0.3}] [lindex $xrun 1] [expr {$rbtop + 0.3}]
 stack 3 5 [lindex $xrun 0] [expr {$rbtop - 0.3}] [lindex $xrun 1] [expr {$rbtop + 0.3}]
@@ -476,7 +517,9 @@ pin rfin metal5 $xtab [expr {$y1 + 3.0}]
 set ytab [expr {$x3left + 1.6}]
 set rdleft [expr {$m1right - $w(RD) - 0.3}]
 set yband [list [expr {$y1 + [lindex $m1drain 0]}] [expr {$y1 + [lindex $m1drain 1]}]]
-set rdfoot [expr {[lindex $yband 1] + 0.55}]
+# RD's pSD reaches 0.37 um below the centre of its lower head, and pSD.j keeps it 0.3 um
+# from M1's gates, so a longer finger moves RD up
+set rdfoot [expr {max([lindex $yband 1] + 0.55, $y1 + $finger(M1) / 2 + 0.69)}]
 rect metal3 $m1left [lindex $yband 0] [expr {$m1right + 2.4}] [lindex $yband 1]
 rect metal3 $rdleft [lindex $yband 1] [expr {$rdleft + $w(RD)}] $rdfoot
 set rdtop [res RD $rdleft $rdfoot]
@@ -491,7 +534,11 @@ rect metal5 [expr {$ytab - 0.8}] -3.4 [expr {$ytab + 0.8}] [expr {$lowcaps + 3.4
 set cg1right [expr {$rbleft - 4.0}]
 set cg1left [expr {$cg1right - $w(CG1) - 1.2}]
 set cg1bottom -5.0
-set g1tab 6.0
+# the g1 run crosses the rfin run below the via stack at RB's upper head
+set g1tab [expr {min(6.0, $rbtop - 1.2)}]
+if {$g1tab - 0.6 < [lindex $rfband 0] + 0.25} {
+    error "RB: too short for the g1 run to pass under its upper head"
+}
 cap CG1 $cg1left $cg1bottom
 tab top [edge CG1 $cg1left $cg1bottom e] $g1tab
 tab bottom [edge CG1 $cg1left $cg1bottom e] -1.5
