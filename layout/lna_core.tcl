@@ -307,25 +307,33 @@ proc outward {layer edge u1 v1 u2 v2} {
     }
 }
 # Tab of one plate at u on an edge, ending in a Metal5 pad and a metal4 drop 2.2 to
-# 3.4 um out. The top plate comes out on TopMetal1 and goes down through TopVia1.
-proc tab {plate edge u} {
+# 3.4 um out. The top plate comes out on TopMetal1 and goes down through TopVia1. A plate
+# whose net goes on in Metal5 takes no drop, and its pad ends padreach um out.
+set padreach 2.4
+proc tab {plate edge u {drop 1}} {
+    global padreach
+    set reach [expr {$drop ? 3.4 : $padreach}]
     if {$plate eq "top"} {
-        outward metal6 $edge [expr {$u - 1.2}] -2.0 [expr {$u + 1.2}] 3.4
-        outward metal5 $edge [expr {$u - 0.8}] 1.0 [expr {$u + 0.8}] 3.4
+        outward metal6 $edge [expr {$u - 1.2}] -2.0 [expr {$u + 1.2}] $reach
+        outward metal5 $edge [expr {$u - 0.8}] 1.0 [expr {$u + 0.8}] $reach
         outward via5 $edge [expr {$u - 0.5}] 1.2 [expr {$u + 0.5}] 2.0
     } else {
-        outward metal5 $edge [expr {$u - 0.8}] -0.5 [expr {$u + 0.8}] 3.4
+        outward metal5 $edge [expr {$u - 0.8}] -0.5 [expr {$u + 0.8}] $reach
     }
-    outward metal4 $edge [expr {$u - 0.6}] 2.2 [expr {$u + 0.6}] 3.4
-    outward via4 $edge [expr {$u - 0.5}] 2.4 [expr {$u + 0.5}] 3.2
+    if {$drop} {
+        outward metal4 $edge [expr {$u - 0.6}] 2.2 [expr {$u + 0.6}] 3.4
+        outward via4 $edge [expr {$u - 0.5}] 2.4 [expr {$u + 0.5}] 3.2
+    }
 }
-# a coupler and its two tabs {net side u}, the bottom plate on the net that bottom() names
+# a coupler and its two tabs {net side u drop}, the bottom plate on the net that bottom()
+# names
 proc coupler {name x y first second} {
     global bottom
     cap $name $x $y
     foreach tabbed [list $first $second] {
-        lassign $tabbed net side u
-        tab [expr {$net eq $bottom($name) ? "bottom" : "top"}] [edge $name $x $y $side] $u
+        lassign $tabbed net side u drop
+        if {$drop eq ""} { set drop 1 }
+        tab [expr {$net eq $bottom($name) ? "bottom" : "top"}] [edge $name $x $y $side] $u $drop
     }
 }
 
@@ -454,9 +462,9 @@ set y2nbottom [expr {$lowcaps - $w(CC2N) - 1.2}]
 set y3bottom [expr {$lowcaps - $w(CC3) - 1.2}]
 set y2p [expr {$g2p + 3.1}]
 set g2ntab [expr {$x2nleft + $w(CC2N) + 1.2 - 1.9}]
-coupler CC2N $x2nleft $y2nbottom [list rfin n $xtab] [list g2n n $g2ntab]
-coupler CC2P $x2pleft $y2p [list rfin s $xtab] [list g2p s $g2ptab]
-coupler CC3 $x3left $y3bottom [list y n [expr {$x3left + 1.6}]] [list g3 n 0]
+coupler CC2N $x2nleft $y2nbottom [list rfin n $xtab 0] [list g2n n $g2ntab]
+coupler CC2P $x2pleft $y2p [list rfin s $xtab 0] [list g2p s $g2ptab]
+coupler CC3 $x3left $y3bottom [list y n [expr {$x3left + 1.6}] 0] [list g3 n 0]
 
 # g2p
 stack 2 4 [expr {$g2ptab - 0.6}] [expr {$g2p - 0.3}] [expr {$g2ptab + 0.6}] [expr {$y2p - 2.2}]
@@ -498,9 +506,18 @@ pin vb3 metal2 [expr {$rg3left + 0.25}] [expr {$rg3foot - 0.3}]
 # rfin: M1's sources, a Metal5 run between the couplers' tabs, RB
 set xrun [list [expr {$xtab - 0.8}] [expr {$xtab + 0.8}]]
 set rfband [list [expr {$y1 - [lindex $m1source 0]}] [expr {$y1 - [lindex $m1source 1]}]]
-rect metal3 [lindex $xrun 0] [lindex $rfband 0] $m1right [lindex $rfband 1]
+# M1's sources feed the band along its length and RB draws it all at the left, so the
+# band narrows in steps towards M1's far end, down to what the via2 cuts need
+rect metal3 [lindex $xrun 0] [lindex $rfband 0] $m1left [lindex $rfband 1]
+set steps 4
+for {set step 0} {$step < $steps} {incr step} {
+    set current [expr {$amps(M1) * ($steps - $step) / double($steps)}]
+    set reach [expr {max([lindex $m1vias 1] - [lindex $m1vias 0], [span metal3 $current])}]
+    rect metal3 [expr {$m1left + $step * 2 * $h1 / $steps}] [lindex $rfband 0] \
+        [expr {$m1left + ($step + 1) * 2 * $h1 / $steps}] [expr {[lindex $rfband 0] - $reach}]
+}
 stack 3 5 [lindex $xrun 0] [lindex $rfband 1] [lindex $xrun 1] [lindex $rfband 0]
-rect metal5 [lindex $xrun 0] [expr {$lowcaps + 3.4}] [lindex $xrun 1] [expr {$y2p - 3.4}]
+rect metal5 [lindex $xrun 0] [expr {$lowcaps + $padreach}] [lindex $xrun 1] [expr {$y2p - $padreach}]
 set rbright [expr {[lindex $xrun 0] - 0.7}]
 set rbleft [expr {$rbright - $w(RB)}]
 set rbfoot -1.9
@@ -509,7 +526,15 @@ if {$rbtop + 0.3 > $y2p - 1.0} {
     error "RB: upper head at [format %.2f $rbtop] um is beyond the rfin run"
 }
 head RB $rbleft $rbtop
-rect metal3 $rbleft [expr {$rbtop - 0.3}] [lindex $xrun 1] [expr {$rbtop + 0.3}]
+# RB's upper head takes M1's current along its length, so the strap over it narrows in
+# steps away from the run
+set rbstrap [expr {[span metal3 $amps(M1)] / 2}]
+rect metal3 [expr {$rbright - $w(RB) / double($steps)}] [expr {$rbtop - $rbstrap}] [lindex $xrun 1] [expr {$rbtop + $rbstrap}]
+for {set step 1} {$step < $steps} {incr step} {
+    set reach [expr {max(0.2, [span metal3 [expr {$amps(M1) * ($steps - $step) / double($steps)}]] / 2)}]
+    rect metal3 [expr {$rbright - ($step + 1) * $w(RB) / double($steps)}] [expr {$rbtop - $reach}] \
+        [expr {$rbright - $step * $w(RB) / double($steps)}] [expr {$rbtop + $reach}]
+}
 stack 3 5 [lindex $xrun 0] [expr {$rbtop - 0.3}] [lindex $xrun 1] [expr {$rbtop + 0.3}]
 pin rfin metal5 $xtab [expr {$y1 + 3.0}]
 
@@ -528,7 +553,7 @@ set ydrop [list [expr {$m1right + 0.8}] [expr {$m1right + 2.4}]]
 stack 3 5 [lindex $ydrop 0] [lindex $yband 0] [lindex $ydrop 1] [lindex $yband 1]
 rect metal5 [lindex $ydrop 0] -3.4 [lindex $ydrop 1] [lindex $yband 1]
 rect metal5 [lindex $ydrop 0] -3.4 [expr {$ytab + 0.8}] -2.6
-rect metal5 [expr {$ytab - 0.8}] -3.4 [expr {$ytab + 0.8}] [expr {$lowcaps + 3.4}]
+rect metal5 [expr {$ytab - 0.8}] -3.4 [expr {$ytab + 0.8}] [expr {$lowcaps + $padreach}]
 
 # g1: CG1 and RG1 beyond RB
 set cg1right [expr {$rbleft - 4.0}]
@@ -567,8 +592,16 @@ rect metal5 [expr {$cg1right}] -2.3 $rbleft -0.7
 # vss strap from CG1 to the decoupling block, where it drops to the bottom plates. The
 # decoupling's TopMetal1 is vdd.
 set decleft [expr {$rlright + 4.0}]
-rect metal6 [expr {$rbleft - 1.65}] [lindex $vssstrap 1] [expr {$decleft - 2.0}] [lindex $vssstrap 0]
 set vssamps [expr {$amps(M1) + $amps(M2NA) + $amps(M2NB) + $amps(M3)}]
+
+# Left of the NMOS row the strap carries only M1's current back from RB, so it is only as
+# wide as TM1.a allows, which still covers the TopVia1 cut of M1's tie by the 0.42 um of
+# TV1.d, and it keeps away from M1's source band and the rfin run
+set m1strap [expr {[lindex $vssstrap 1] + 1.65}]
+set stepx [expr {-$tiex - 0.5}]
+rect metal6 [expr {$rbleft - 1.65}] [lindex $vssstrap 1] $stepx $m1strap
+carries vss metal6 [expr {$m1strap - [lindex $vssstrap 1]}] $amps(M1)
+rect metal6 $stepx [lindex $vssstrap 1] [expr {$decleft - 2.0}] [lindex $vssstrap 0]
 carries vss metal6 [expr {[lindex $vssstrap 0] - [lindex $vssstrap 1]}] $vssamps
 set droplength [expr {ceil([cuts via5 $vssamps] / 2.0) * 0.84 - 0.2}]
 set dropright [expr {$decleft - 2.5}]
