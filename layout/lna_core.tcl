@@ -337,6 +337,72 @@ proc coupler {name x y first second} {
     }
 }
 
+# Centres of a finger array's drain columns, which are its odd columns in both rows
+proc drains {name x} {
+    global n pitch
+    set centres {}
+    for {set column 1} {$column <= $n($name)} {incr column 2} {
+        lappend centres [expr {$x + ($column - $n($name) / 2.0) * $pitch}]
+    }
+    return $centres
+}
+
+# share of a finger array's current that enters left of x
+proc share {name x} {
+    global n pitch centre
+    set left 0
+    for {set f 0} {$f < $n($name)} {incr f} {
+        if {$centre($name) + ($f - $n($name) / 2.0 + 0.5) * $pitch < $x} { incr left }
+    }
+    return [expr {double($left) / $n($name)}]
+}
+
+# Bound in mA on the current along the sheet anywhere from a to b. Each array's current
+# is spread evenly along it, the NMOS row sinks I_N and M2P sources I_N - I_RL, so the
+# sheet carries I_N (row - pmos) + I_RL pmos, with row and pmos the shares that enter
+# to the left. I_N and I_RL go up to their worst-corner currents. Where M2P's share
+# leads all the way, the two terms have opposite signs and the larger one bounds it.
+proc along {a b} {
+    global amps
+    set nmos [expr {$amps(M2NA) + $amps(M2NB) + $amps(M3)}]
+    foreach end {a b} x [list $a $b] {
+        set row($end) [expr {($amps(M2NA) * [share M2NA $x] + $amps(M2NB) * [share M2NB $x] + $amps(M3) * [share M3 $x]) / $nmos}]
+        set pmos($end) [share M2P $x]
+    }
+    if {$pmos(a) >= $row(b)} {
+        return [expr {max($amps(RL) * $pmos(b), $nmos * ($pmos(b) - $row(a)))}]
+    }
+    return [expr {$amps(RL) * $pmos(b) + $nmos * max($row(b) - $pmos(a), $pmos(b) - $row(a))}]
+}
+
+# Between the drain columns the sheet is notched back from both rows, leaving teeth
+# 0.3 um wide over the columns and a spine between the drain bands as tall as the
+# current along it needs. The notches take metal3 off the source side of the fingers
+# and away from the source bands, which is most of what the sheet couples to vss and vdd.
+proc comb {} {
+    global sheet drainband rowend rlleft x2 xp
+    set full [expr {[lindex $sheet 1] - [lindex $sheet 0]}]
+    set deepest [expr {[lindex $drainband 1] - [lindex $drainband 0] - 0.05}]
+    set stop [expr {min($rowend, $rlleft) - 1.0}]
+    foreach row [list [list M2NA -$x2 M3 0 M2NB $x2] [list M2P $xp]] side {1 -1} {
+        set teeth {}
+        foreach {name x} $row { set teeth [concat $teeth [drains $name $x]] }
+        set edges [list -$rowend]
+        foreach middle [lsort -real $teeth] { lappend edges [expr {$middle - 0.15}] [expr {$middle + 0.15}] }
+        lappend edges $stop
+        foreach {a b} $edges {
+            if {$b > $stop || $b - $a < 0.3} { continue }
+            set spine [expr {max($full - 2 * $deepest, [span metal3 [along $a $b]])}]
+            set depth [expr {min($deepest, ($full - $spine) / 2)}]
+            if {$depth < 0.2} { continue }
+            set edge [lindex $sheet [expr {$side > 0 ? 0 : 1}]]
+            box [grid $a]um [grid [expr {min($edge, $edge + $side * $depth)}]]um \
+                [grid $b]um [grid [expr {max($edge, $edge + $side * $depth)}]]um
+            erase metal3
+        }
+    }
+}
+
 # placement. M2N, M3 and M2N again in the NMOS row at y = 0, so that their ratio has a
 # common centroid, and M2P above them with the drains of both rows facing. M2P starts
 # at the NMOS row's left end, so that R_L stands right of it with its lower head in the
@@ -366,6 +432,7 @@ mos M2NA -$x2 0 -1
 mos M3 0 0 -1
 mos M2NB $x2 0 -1
 mos M2P $xp $yp 1
+array set centre [list M2NA -$x2 M3 0 M2NB $x2 M2P $xp]
 set drain {0.4 1.05}
 set source {-0.35 9}
 set nsource [sourceband M2NA]
@@ -376,11 +443,10 @@ bands M3 0 0 lower {0.3 0.95} $source $drainband $m3source
 bands M2NB $x2 0 lower $drain $source $drainband $nsource
 bands M2P $xp $yp upper $source $drain $psource $drainband
 
-# rfout: one metal3 sheet over both drain bands, with R_L's lower head along its upper
-# edge. M2P's current crosses straight down to M2N, so the sheet only carries R_L's
-# current sideways. That current enters along the head, so the strap under the head
-# narrows in steps towards its far end. The strap hangs below the head to keep rfout's
-# metal off R_L's body.
+# rfout: one metal3 sheet over both drain bands, combed where the current along it
+# allows, with R_L's lower head along its upper edge. R_L's current enters along the
+# head, so the strap under the head narrows in steps towards its far end. The strap
+# hangs below the head to keep rfout's metal off R_L's body.
 set rlleft [expr {$xp + $wellx + 0.5 + $rlgap}]
 set rlright [expr {$rlleft + $w(RL)}]
 set rlhead [expr {[lindex $sheet 1] - 0.2}]
@@ -389,6 +455,7 @@ if {$rlleft < $rowend && $rlhead - 0.19 < $fn / 2 + 0.4} {
 }
 rect metal3 -$rowend [lindex $sheet 0] [expr {max($rowend, $rlleft)}] [lindex $sheet 1]
 carries rfout metal3 [expr {[lindex $sheet 1] - [lindex $sheet 0]}] $amps(RL)
+comb
 set steps 4
 for {set step 0} {$step < $steps} {incr step} {
     set current [expr {$amps(RL) * ($steps - $step) / double($steps)}]
