@@ -487,9 +487,9 @@ figures named there for those parts.
        failures, gain at slow and Rollett K on the extracted core): it is rppd, 10 um wide
        and 11.5 um long, about 305 ohm (lna_combiner). Gain at 6 GHz is 13.50 dB and flatness
        0.84 dB at typical, and flatness is at most 0.96 dB over the five corners (ac bench).
-       rfout is one metal3 sheet between the NMOS row and M2P and carries 14.4 fF of wiring
-       to all nets (``make layout-caps``), over its 10 fF budget (design failures, rfout
-       wiring over 10 fF).
+       rfout is one metal3 sheet between the NMOS row and M2P, combed between the drain
+       columns, and carries 13.8 fF of wiring to all nets (``make layout-caps``), over its
+       10 fF budget (design failures, rfout wiring over 10 fF, three more drawings).
      - ac bench: ``gain_5g_db``, ``gain_5g5_db``, ``gain_6g_db`` and the rows gain and
        flatness; ``make layout-caps`` for the extracted capacitance of rfout.
    * - T7
@@ -560,7 +560,7 @@ extracted, NF came to 3.98 dB at typical and 4.78 dB at slow, and S11 at fast to
        budgets of the complementary pair). On the extracted core the gain at slow first came
        to 11.78 dB, and the retune on copies of the extracted netlist brought it to 12.08 dB
        (ac bench; design failures, gain at slow and Rollett K on the extracted core). rfout
-       carries 14.4 fF of drawn wiring, over the 10 fF of the plan. The row gain holds at the
+       carries 13.8 fF of drawn wiring, over the 10 fF of the plan. The row gain holds at the
        five corners, and at the crossing ss, 1.08 V, 85 C with bcs passives it misses at
        11.71 dB (``make crossings``) and stands in ``signoff/pending``.
      - ac bench at every corner (``gain_min_db``, ``bias_vbp``); ``make crossings`` at ss,

@@ -118,13 +118,15 @@ that the schematic carried before the drawing:
 
 | Net | Estimate (fF) | To vss (fF) | To all nets (fF) |
 |---|---|---|---|
-| rfin (X) | 20 | 15.5 | 28.2 |
-| y | 10 | 5.8 | 12.5 |
-| rfout | 10 | 6.7 | 14.4 |
+| rfin (X) | 20 | 15.0 | 27.4 |
+| y | 10 | 5.5 | 12.1 |
+| rfout | 10 | 6.4 | 13.8 |
 | vbp | 0 | 0.2 | 0.2 |
 
-rfout stays over the plan's 10 fF after three drawings (`doc/failures.md`, rfout wiring over
-10 fF). The first drawing missed gain at slow and Rollett K at fast, and the sizes were retuned on
+rfout stays over the plan's 10 fF after six drawings (Design failures, rfout wiring over 10 fF,
+three more drawings). The last two cut rfin and y by 0.8 and 0.4 fF and rfout by 0.6 fF, which
+moved gain at slow by 0.01 dB and S11 at fast and NF at typical by under 0.01 dB, so the results
+table above, from the drawing before them, stands within those figures. The first drawing missed gain at slow and Rollett K at fast, and the sizes were retuned on
 copies of the extracted netlist in three recorded attempts (`doc/failures.md`, gain at slow and
 Rollett K on the extracted core).
 

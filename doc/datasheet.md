@@ -208,8 +208,8 @@ either side of M3, so that the two devices whose ratio sets the cancelling share
 M2P faces them across rfout, which is one metal3 sheet between the rows. M1 sits to the left
 with R_B and R_d, the couplers and the gate bypass around it, and the ten decoupling plates to
 the right. The couplers' bottom plates sit on the gate side. The core measures 355 by 99 um
-(the bounding box of the GDS that `make layout` writes), most of it capacitors. Extracted wiring (`make layout-caps`) puts 28 fF on rfin, 12.5 fF
-on y and 14.4 fF on rfout, to all nets. lna_bias has no layout, so it is simulated from its
+(the bounding box of the GDS that `make layout` writes), most of it capacitors. Extracted wiring (`make layout-caps`) puts 27.4 fF on rfin, 12.1 fF
+on y and 13.8 fF on rfout, to all nets. lna_bias has no layout, so it is simulated from its
 schematic in every figure here. The figures marked extracted are from the extracted core with
 lna_bias as its schematic.
 

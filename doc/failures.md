@@ -479,6 +479,54 @@ TopMetal1 supply straps 1 um further from the sheet saved 0.2 fF and was dropped
 the rows themselves, so the budget stays missed with this floorplan. Its cost is inside the gain
 figures of the extracted core, which meet the rows.
 
+## rfout wiring over 10 fF, three more drawings
+
+The margin cut went back to the drawing at rfin and rfout, with the sizes left as they are. To
+find where the wiring sits, shapes were erased from a flattened copy of the GDS and the copy was
+extracted flat in Magic with the same commands that signoff's extraction runs. At rfin, about 10
+fF of the 15.5 fF to vss lies on the couplers' own top plates, R_B's upper head with its strap
+holds 2.2 fF, M1's source band 1.1 fF, and the Metal5 run, the tabs and the crossings of the vss
+strap and the g1 run hold the rest. At rfout, the source bands of the NMOS row and of M2P each
+couple about 1.3 fF to the sheet, the drain columns' metal1 of the NMOS row 1.75 fF to vss,
+R_L's lower head about 2 fF to vss, and M2P's source columns with their band and n-well about
+3.3 fF of the 4.0 fF to vdd.
+
+Each drawing below was measured with `make layout-caps` and with `signoff sim signoff/lna.toml`
+on the extracted core: ac at fast (S11) and at slow (gain), noise at typical and sparam at fast
+(Rollett K). Capacitances are to vss / to all nets, in fF.
+
+| Drawing | What moved | rfin | y | rfout | S11, fast (dB) | NF, typical (dB) | Gain, slow (dB) | K, fast |
+|---|---|---|---|---|---|---|---|---|
+| as drawn | | 15.5 / 28.2 | 5.8 / 12.5 | 6.7 / 14.4 | -7.303 | 3.975 | 12.080 | 1.028 |
+| 4 | rfin and y tabs end 2.4 um out with no metal4 drop, vss strap left of the NMOS row narrowed to TM1.a and off M1's source band, M1's source band and the strap over R_B's head narrowed in steps with their current | 15.0 / 27.4 | 5.5 / 12.1 | 6.7 / 14.4 | -7.309 | 3.974 | 12.082 | 1.029 |
+| 5 | from 4: drain bands 0.2 um further out and the rows 0.4 um apart | 15.0 / 27.5 | 5.5 / 12.1 | 6.8 / 14.3 | -7.308 | 3.974 | 12.085 | 1.029 |
+| 6 | from 4: the rfout sheet combed between the drain columns where the current along it allows | 15.0 / 27.4 | 5.5 / 12.1 | 6.4 / 13.8 | -7.304 | 3.974 | 12.092 | 1.029 |
+
+Drawing 5 moved the sheet away from the source bands but put more metal between the rows, and
+it was dropped. The comb of drawing 6 leaves teeth 0.3 um wide over the drain columns and a spine
+between the drain bands. The spine is as tall as a bound on the current along the sheet needs,
+with each array's current spread evenly along it and I_N and I_RL at their worst-corner
+currents. Because M2P covers only the left part of the NMOS row, the bound grows towards R_L,
+and from about the middle of M3 to R_L the sheet stays whole. Drawings 4 and 6 stand. With 0.6 fF less at rfout
+the gain rose by 0.01 dB at slow and at fast, and S11 at fast, which follows the gain through
+the Miller capacitance of the pair, gave back the 0.005 dB that drawing 4 had won.
+
+Two parts that look movable are not. The source bands sit against the gate straps (0.21 um of
+metal2 space), and the drain contacts are already cut to the two via1 cuts that 0.4 mA a column
+needs. Cutting the sources back further would add diffusion resistance in series with the pair's
+sources. The g1 run crosses the rfin run on metal4 at a cost of 0.3 fF (erased from a copy), and
+a crossing on metal2 would put two more via transitions in the path of M1's gate bypass, so it
+was not kept. The rfout budget stays missed at 13.8 fF after six drawings, and what is left lies
+in the rows and in R_L's head.
+
+Note that about 10 fF of rfin's capacitance to vss is the couplers' TopMetal1 top plates as
+Magic extracts them. A lone 32 um cap_cmim from the kit's PCell, extracted flat, gives 4.5 fF
+from its top plate to the substrate, and a Metal5 ring 5 um wide around its bottom plate only
+brings that down to 3.0 fF. So most of it is counted through the MIM area, where the bottom
+plate lies between the top plate and the substrate. The kit's extraction rules seem to take the
+MIM area as unshielded. It stays in the figures, because the signed-off figures use this
+extraction, and no drawing change was made that would only move it.
+
 ## Model bench three times slower on the extracted core
 
 Model bench at typical, extracted core. Each of its four single tones took about 47 s alone,
