@@ -195,9 +195,9 @@ keeps no device names.
        the simulation only through the extracted layout, so each circuit fault is entered in
        a schematic, whose netlist the layout takes its sizes from. The noise fault shortens M3's gate
        feed RG3 from 10 um to 0.5 um (about 0.3 kOhm), which loads M3's gate and adds noise
-       that nothing cancels: NF rises from 3.98 to 4.22 dB at typical (noise bench), and the
+       that nothing cancels: NF rises from 3.97 to 4.22 dB at typical (noise bench), and the
        fault is aimed at the row nf_typical. The gain fault shrinks M1's gate bypass CG1 to
-       15 um a side and is aimed at the row gain (11.96 dB at slow). Both are caught by
+       15 um a side and is aimed at the row gain (11.97 dB at slow). Both are caught by
        ``signoff run signoff/lna.toml --only faults``.
      - The fault's ``fails`` entry in ``signoff/lna.toml``.
    * - L8
