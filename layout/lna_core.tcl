@@ -7,38 +7,36 @@ set bottom(CC2N) g2n
 set bottom(CC2P) g2p
 set bottom(CC3) g3
 
-# Sizes from the schematics, with w and l in um and n fingers for a MOS, and the DC
-# current in mA at the worst of the five corners. A retune is drawn by changing this
-# table alone. M2N is drawn in two halves either side of M3, which LVS merges again,
-# so each half takes half of M2N's fingers and current. R_L carries
-# I(M2N) + I(M3) - I(M2P).
-set sizes {
-    M1   nmos   44    0.13 22  0.99
-    M2NA nmos   45    0.13 18  3.61
-    M2NB nmos   45    0.13 18  3.61
-    M3   nmos   22    0.13 10  1.69
-    M2P  pmos   95    0.13 38  7.08
-    CG1  cmim   45    45    1  0
-    CC2N cmim   41    41    1  0
-    CC2P cmim   32    32    1  0
-    CC3  cmim   20    20    1  0
-    CDEC cmim   45    45    1  0
-    RD   rppd    5    4     1  0
-    RB   rppd   10   10     1  0
-    RL   rppd   10   11.5   1  2.8
-    RG1  rppd    0.5 10     1  0
-    RG2N rppd    0.5 10     1  0
-    RG2P rppd    0.5 10     1  0
-    RG3  rppd    0.5 10     1  0
-    RS2P rsil    2    5     1  0
+# Sizes come from the netlists of the schematics through layout/sizes.py, which writes
+# the table that is sourced here (make layout). A retune is drawn by changing the
+# schematics alone.
+source build/layout/sizes.tcl
+
+# DC current in mA at the worst of the five corners, for the straps and cuts. Each M2N
+# half takes half of M2N's current, and R_L carries I(M2N) + I(M3) - I(M2P).
+array set amps {
+    M1   0.99
+    M2NA 3.61
+    M2NB 3.61
+    M3   1.69
+    M2P  7.08
+    RL   2.8
 }
-foreach {name type width length count current} $sizes {
+foreach name [array names amps] {
+    if {[lsearch -exact $sizes $name] < 0} {
+        error "$name: a current is given for a device that the sizes do not hold"
+    }
+}
+foreach {name type width length count} $sizes {
     set kind($name) $type
     set w($name) $width
     set l($name) $length
     set n($name) $count
-    set amps($name) $current
-    set ifinger($name) [expr {double($current) / $count}]
+    if {![info exists amps($name)]} {
+        if {$type in {nmos pmos}} { error "$name: no DC current given" }
+        set amps($name) 0
+    }
+    set ifinger($name) [expr {double($amps($name)) / $count}]
 }
 
 # Straps and cuts are sized for 20 percent more than the DC current against the average
@@ -153,6 +151,11 @@ proc bands {name x y ends upper lower uband lband} {
     set f $finger($name)
     set end [expr {$f / 2 - 0.15}]
     set diffusion [expr {$kind($name) eq "pmos" ? "pdiff" : "ndiff"}]
+
+    # a column shared by two fingers carries both their currents
+    set current [expr {2 * $ifinger($name)}]
+    set upper [reach $upper $end $uband $current]
+    set lower [reach $lower $end $lband $current]
     select cell $name
     edit
     for {set column 0} {$column <= $n($name)} {incr column} {
@@ -195,17 +198,43 @@ proc bands {name x y ends upper lower uband lband} {
         rect via2 [expr {$cx - 0.1}] [expr {$y + $side * ($inner + 0.045)}] [expr {$cx + 0.1}] [expr {$y + $side * ($outer - 0.045)}]
     }
 
-    # a column shared by two fingers carries both their currents
-    set column [expr {2 * $ifinger($name)}]
     foreach range [list $upper $lower] band [list $uband $lband] {
         lassign $range from to
         lassign $band inner outer
         set via1 [fit [expr {min($to, $end, $outer - 0.045) - max(0.165, $from)}]]
         set via2 [fit [expr {$outer - $inner - 0.09}]]
-        if {$via1 < [cuts via1 $column] || $via2 < [cuts via2 $column]} {
-            error "$name: $via1 via1 and $via2 via2 a column are too few for $column mA"
+        if {$via1 < [cuts via1 $current] || $via2 < [cuts via2 $current]} {
+            error "$name: $via1 via1 and $via2 via2 a column are too few for $current mA"
         }
     }
+}
+
+# Source band {inner outer} on the gate strap's side, as far out as the strap lets its
+# metal2 columns run and two via2 cuts deep
+proc sourceband {name} {
+    global finger
+    set outer [expr {$finger($name) / 2 - 0.135}]
+    return [list [expr {min(0.4, $outer - 0.705)}] $outer]
+}
+
+# A cut-back span {from to} reaches further in on a short finger, so that the column
+# keeps the via1 cuts its current needs and its metal1 keeps 0.6 um of length (M1.d)
+proc reach {range end band current} {
+    lassign $range from to
+    lassign $band inner outer
+    set top [expr {min($to, $end, $outer - 0.045)}]
+    set need [expr {0.41 * [cuts via1 $current] - 0.21}]
+    if {[fit [expr {$top - max(0.165, $from)}]] < [cuts via1 $current]} {
+        set from [expr {$top - $need - 0.01}]
+    }
+    set metal [expr {$to < $end ? $to + 0.05 : $end + 0.15}]
+    return [list [expr {min($from, $metal - 0.55)}] $to]
+}
+
+# the TopVia1 cut that taps places in a band {low high}
+proc topcut {low high} {
+    set middle [expr {($low + max($high, $low + 0.62)) / 2}]
+    return [list [expr {$middle - 0.21}] [expr {$middle + 0.21}]]
 }
 
 # Via stacks from a metal3 band {low high} up to TopMetal1, spread over each stretch
@@ -278,25 +307,99 @@ proc outward {layer edge u1 v1 u2 v2} {
     }
 }
 # Tab of one plate at u on an edge, ending in a Metal5 pad and a metal4 drop 2.2 to
-# 3.4 um out. The top plate comes out on TopMetal1 and goes down through TopVia1.
-proc tab {plate edge u} {
+# 3.4 um out. The top plate comes out on TopMetal1 and goes down through TopVia1. A plate
+# whose net goes on in Metal5 takes no drop, and its pad ends padreach um out.
+set padreach 2.4
+proc tab {plate edge u {drop 1}} {
+    global padreach
+    set reach [expr {$drop ? 3.4 : $padreach}]
     if {$plate eq "top"} {
-        outward metal6 $edge [expr {$u - 1.2}] -2.0 [expr {$u + 1.2}] 3.4
-        outward metal5 $edge [expr {$u - 0.8}] 1.0 [expr {$u + 0.8}] 3.4
+        outward metal6 $edge [expr {$u - 1.2}] -2.0 [expr {$u + 1.2}] $reach
+        outward metal5 $edge [expr {$u - 0.8}] 1.0 [expr {$u + 0.8}] $reach
         outward via5 $edge [expr {$u - 0.5}] 1.2 [expr {$u + 0.5}] 2.0
     } else {
-        outward metal5 $edge [expr {$u - 0.8}] -0.5 [expr {$u + 0.8}] 3.4
+        outward metal5 $edge [expr {$u - 0.8}] -0.5 [expr {$u + 0.8}] $reach
     }
-    outward metal4 $edge [expr {$u - 0.6}] 2.2 [expr {$u + 0.6}] 3.4
-    outward via4 $edge [expr {$u - 0.5}] 2.4 [expr {$u + 0.5}] 3.2
+    if {$drop} {
+        outward metal4 $edge [expr {$u - 0.6}] 2.2 [expr {$u + 0.6}] 3.4
+        outward via4 $edge [expr {$u - 0.5}] 2.4 [expr {$u + 0.5}] 3.2
+    }
 }
-# a coupler and its two tabs {net side u}, the bottom plate on the net that bottom() names
+# a coupler and its two tabs {net side u drop}, the bottom plate on the net that bottom()
+# names
 proc coupler {name x y first second} {
     global bottom
     cap $name $x $y
     foreach tabbed [list $first $second] {
-        lassign $tabbed net side u
-        tab [expr {$net eq $bottom($name) ? "bottom" : "top"}] [edge $name $x $y $side] $u
+        lassign $tabbed net side u drop
+        if {$drop eq ""} { set drop 1 }
+        tab [expr {$net eq $bottom($name) ? "bottom" : "top"}] [edge $name $x $y $side] $u $drop
+    }
+}
+
+# Centres of a finger array's drain columns, which are its odd columns in both rows
+proc drains {name x} {
+    global n pitch
+    set centres {}
+    for {set column 1} {$column <= $n($name)} {incr column 2} {
+        lappend centres [expr {$x + ($column - $n($name) / 2.0) * $pitch}]
+    }
+    return $centres
+}
+
+# share of a finger array's current that enters left of x
+proc share {name x} {
+    global n pitch centre
+    set left 0
+    for {set f 0} {$f < $n($name)} {incr f} {
+        if {$centre($name) + ($f - $n($name) / 2.0 + 0.5) * $pitch < $x} { incr left }
+    }
+    return [expr {double($left) / $n($name)}]
+}
+
+# Bound in mA on the current along the sheet anywhere from a to b. Each array's current
+# is spread evenly along it, the NMOS row sinks I_N and M2P sources I_N - I_RL, so the
+# sheet carries I_N (row - pmos) + I_RL pmos, with row and pmos the shares that enter
+# to the left. I_N and I_RL go up to their worst-corner currents. Where M2P's share
+# leads all the way, the two terms have opposite signs and the larger one bounds it.
+proc along {a b} {
+    global amps
+    set nmos [expr {$amps(M2NA) + $amps(M2NB) + $amps(M3)}]
+    foreach end {a b} x [list $a $b] {
+        set row($end) [expr {($amps(M2NA) * [share M2NA $x] + $amps(M2NB) * [share M2NB $x] + $amps(M3) * [share M3 $x]) / $nmos}]
+        set pmos($end) [share M2P $x]
+    }
+    if {$pmos(a) >= $row(b)} {
+        return [expr {max($amps(RL) * $pmos(b), $nmos * ($pmos(b) - $row(a)))}]
+    }
+    return [expr {$amps(RL) * $pmos(b) + $nmos * max($row(b) - $pmos(a), $pmos(b) - $row(a))}]
+}
+
+# Between the drain columns the sheet is notched back from both rows, leaving teeth
+# 0.3 um wide over the columns and a spine between the drain bands as tall as the
+# current along it needs. The notches take metal3 off the source side of the fingers
+# and away from the source bands, which is most of what the sheet couples to vss and vdd.
+proc comb {} {
+    global sheet drainband rowend rlleft x2 xp
+    set full [expr {[lindex $sheet 1] - [lindex $sheet 0]}]
+    set deepest [expr {[lindex $drainband 1] - [lindex $drainband 0] - 0.05}]
+    set stop [expr {min($rowend, $rlleft) - 1.0}]
+    foreach row [list [list M2NA -$x2 M3 0 M2NB $x2] [list M2P $xp]] side {1 -1} {
+        set teeth {}
+        foreach {name x} $row { set teeth [concat $teeth [drains $name $x]] }
+        set edges [list -$rowend]
+        foreach middle [lsort -real $teeth] { lappend edges [expr {$middle - 0.15}] [expr {$middle + 0.15}] }
+        lappend edges $stop
+        foreach {a b} $edges {
+            if {$b > $stop || $b - $a < 0.3} { continue }
+            set spine [expr {max($full - 2 * $deepest, [span metal3 [along $a $b]])}]
+            set depth [expr {min($deepest, ($full - $spine) / 2)}]
+            if {$depth < 0.2} { continue }
+            set edge [lindex $sheet [expr {$side > 0 ? 0 : 1}]]
+            box [grid $a]um [grid [expr {min($edge, $edge + $side * $depth)}]]um \
+                [grid $b]um [grid [expr {max($edge, $edge + $side * $depth)}]]um
+            erase metal3
+        }
     }
 }
 
@@ -329,19 +432,21 @@ mos M2NA -$x2 0 -1
 mos M3 0 0 -1
 mos M2NB $x2 0 -1
 mos M2P $xp $yp 1
+array set centre [list M2NA -$x2 M3 0 M2NB $x2 M2P $xp]
 set drain {0.4 1.05}
 set source {-0.35 9}
-set m3source {0.26 0.965}
-bands M2NA -$x2 0 lower $drain $source $drainband {0.4 1.115}
+set nsource [sourceband M2NA]
+set m3source [sourceband M3]
+set psource [sourceband M2P]
+bands M2NA -$x2 0 lower $drain $source $drainband $nsource
 bands M3 0 0 lower {0.3 0.95} $source $drainband $m3source
-bands M2NB $x2 0 lower $drain $source $drainband {0.4 1.115}
-bands M2P $xp $yp upper $source $drain {0.4 1.115} $drainband
+bands M2NB $x2 0 lower $drain $source $drainband $nsource
+bands M2P $xp $yp upper $source $drain $psource $drainband
 
-# rfout: one metal3 sheet over both drain bands, with R_L's lower head along its upper
-# edge. M2P's current crosses straight down to M2N, so the sheet only carries R_L's
-# current sideways. That current enters along the head, so the strap under the head
-# narrows in steps towards its far end. The strap hangs below the head to keep rfout's
-# metal off R_L's body.
+# rfout: one metal3 sheet over both drain bands, combed where the current along it
+# allows, with R_L's lower head along its upper edge. R_L's current enters along the
+# head, so the strap under the head narrows in steps towards its far end. The strap
+# hangs below the head to keep rfout's metal off R_L's body.
 set rlleft [expr {$xp + $wellx + 0.5 + $rlgap}]
 set rlright [expr {$rlleft + $w(RL)}]
 set rlhead [expr {[lindex $sheet 1] - 0.2}]
@@ -350,6 +455,7 @@ if {$rlleft < $rowend && $rlhead - 0.19 < $fn / 2 + 0.4} {
 }
 rect metal3 -$rowend [lindex $sheet 0] [expr {max($rowend, $rlleft)}] [lindex $sheet 1]
 carries rfout metal3 [expr {[lindex $sheet 1] - [lindex $sheet 0]}] $amps(RL)
+comb
 set steps 4
 for {set step 0} {$step < $steps} {incr step} {
     set current [expr {$amps(RL) * ($steps - $step) / double($steps)}]
@@ -363,24 +469,28 @@ pin rfout metal3 [expr {$rowend - 0.5}] [expr {[lindex $sheet 0] + 0.3}]
 
 # vss: NMOS sources up to a TopMetal1 strap, substrate ties at both row ends
 set tiex [expr {$rowend + 0.9}]
-rect metal3 -$tiex -0.4 $tiex -1.115
-rect metal3 -$h3 -[lindex $m3source 0] $h3 -1.115
+lassign $nsource ninner nouter
+set nouter [expr {max($nouter, [lindex $m3source 1])}]
+rect metal3 -$tiex -$ninner $tiex -$nouter
+rect metal3 -$h3 -[lindex $m3source 0] $h3 -[lindex $m3source 1]
 foreach side {-1 1} {
     tie [expr {$side * $tiex}] -1.2 0.3
-    stack 1 3 [expr {$side * $tiex - 0.15}] -1.115 [expr {$side * $tiex + 0.15}] -0.4
+    stack 1 3 [expr {$side * $tiex - 0.15}] -$nouter [expr {$side * $tiex + 0.15}] -$ninner
 }
-set vssstrap {-0.05 -2.6}
-taps -1.115 -0.4 [expr {$ifinger(M2NA) / $pitch}] [list -$rowend $rowend]
+# the strap keeps 0.45 um of TopMetal1 past the taps' cuts (TV1.d)
+set vssstrap [list [expr {max(-0.05, [lindex [topcut -[lindex $nsource 1] -$ninner] 1] + 0.45)}] -2.6]
+taps -[lindex $nsource 1] -$ninner [expr {$ifinger(M2NA) / $pitch}] [list -$rowend $rowend]
 
 # vdd: M2P's sources up to a TopMetal1 strap, n-well taps at both ends
 rect nwell [expr {$xp - $wellx - 0.5}] [expr {$yp - $fp / 2 - 0.31}] [expr {$xp + $wellx + 0.5}] [expr {$yp + $fp / 2 + 0.31}]
-rect metal3 [expr {$xp - $wellx - 0.3}] [expr {$yp + 0.4}] [expr {$xp + $wellx + 0.3}] [expr {$yp + 1.115}]
+lassign $psource pinner pouter
+rect metal3 [expr {$xp - $wellx - 0.3}] [expr {$yp + $pinner}] [expr {$xp + $wellx + 0.3}] [expr {$yp + $pouter}]
 foreach side {-1 1} {
     tie [expr {$xp + $side * $wellx}] [expr {$yp - 0.3}] [expr {$yp + 1.0}] nsd nsc
-    stack 1 3 [expr {$xp + $side * $wellx - 0.15}] [expr {$yp + 0.4}] [expr {$xp + $side * $wellx + 0.15}] [expr {$yp + 1.0}]
+    stack 1 3 [expr {$xp + $side * $wellx - 0.15}] [expr {$yp + $pinner}] [expr {$xp + $side * $wellx + 0.15}] [expr {$yp + min($pouter, 1.0)}]
 }
-set vddstrap [list [expr {$yp + 0.05}] [expr {$yp + 2.4}]]
-taps [expr {$yp + 0.4}] [expr {$yp + 1.115}] [expr {$ifinger(M2P) / $pitch}] [list [expr {$xp - $hp}] [expr {$xp + $hp}]]
+set vddstrap [list [expr {min($yp + 0.05, [lindex [topcut [expr {$yp + $pinner}] [expr {$yp + $pouter}]] 0] - 0.45)}] [expr {$yp + 2.4}]]
+taps [expr {$yp + $pinner}] [expr {$yp + $pouter}] [expr {$ifinger(M2P) / $pitch}] [list [expr {$xp - $hp}] [expr {$xp + $hp}]]
 
 # M1 left of the output rows, gate strap below, metal3 bands sized for its current
 set y1 1.5
@@ -388,8 +498,9 @@ set x1 [expr {-$rowend - 10.8}]
 mos M1 $x1 $y1 -1
 set m1band [expr {ceil([span metal3 $amps(M1)] / 0.01) * 0.01}]
 set m1drain [list 0.55 [expr {0.55 + $m1band}]]
-set m1source [list 0.55 [expr {0.55 + $m1band}]]
-bands M1 $x1 $y1 lower {0.4 0.85} $source $m1drain [list 0.55 [expr {$finger(M1) / 2 - 0.135}]]
+set m1vias [list [expr {min(0.55, $finger(M1) / 2 - 0.45)}] [expr {$finger(M1) / 2 - 0.135}]]
+set m1source [list [lindex $m1vias 0] [expr {[lindex $m1vias 0] + $m1band}]]
+bands M1 $x1 $y1 lower {0.4 0.85} $source $m1drain $m1vias
 set m1left [expr {$x1 - $h1}]
 set m1right [expr {$x1 + $h1}]
 set m1tie [expr {$m1left - 0.85}]
@@ -418,9 +529,9 @@ set y2nbottom [expr {$lowcaps - $w(CC2N) - 1.2}]
 set y3bottom [expr {$lowcaps - $w(CC3) - 1.2}]
 set y2p [expr {$g2p + 3.1}]
 set g2ntab [expr {$x2nleft + $w(CC2N) + 1.2 - 1.9}]
-coupler CC2N $x2nleft $y2nbottom [list rfin n $xtab] [list g2n n $g2ntab]
-coupler CC2P $x2pleft $y2p [list rfin s $xtab] [list g2p s $g2ptab]
-coupler CC3 $x3left $y3bottom [list y n [expr {$x3left + 1.6}]] [list g3 n 0]
+coupler CC2N $x2nleft $y2nbottom [list rfin n $xtab 0] [list g2n n $g2ntab]
+coupler CC2P $x2pleft $y2p [list rfin s $xtab 0] [list g2p s $g2ptab]
+coupler CC3 $x3left $y3bottom [list y n [expr {$x3left + 1.6}] 0] [list g3 n 0]
 
 # g2p
 stack 2 4 [expr {$g2ptab - 0.6}] [expr {$g2p - 0.3}] [expr {$g2ptab + 0.6}] [expr {$y2p - 2.2}]
@@ -462,15 +573,35 @@ pin vb3 metal2 [expr {$rg3left + 0.25}] [expr {$rg3foot - 0.3}]
 # rfin: M1's sources, a Metal5 run between the couplers' tabs, RB
 set xrun [list [expr {$xtab - 0.8}] [expr {$xtab + 0.8}]]
 set rfband [list [expr {$y1 - [lindex $m1source 0]}] [expr {$y1 - [lindex $m1source 1]}]]
-rect metal3 [lindex $xrun 0] [lindex $rfband 0] $m1right [lindex $rfband 1]
+# M1's sources feed the band along its length and RB draws it all at the left, so the
+# band narrows in steps towards M1's far end, down to what the via2 cuts need
+rect metal3 [lindex $xrun 0] [lindex $rfband 0] $m1left [lindex $rfband 1]
+set steps 4
+for {set step 0} {$step < $steps} {incr step} {
+    set current [expr {$amps(M1) * ($steps - $step) / double($steps)}]
+    set reach [expr {max([lindex $m1vias 1] - [lindex $m1vias 0], [span metal3 $current])}]
+    rect metal3 [expr {$m1left + $step * 2 * $h1 / $steps}] [lindex $rfband 0] \
+        [expr {$m1left + ($step + 1) * 2 * $h1 / $steps}] [expr {[lindex $rfband 0] - $reach}]
+}
 stack 3 5 [lindex $xrun 0] [lindex $rfband 1] [lindex $xrun 1] [lindex $rfband 0]
-rect metal5 [lindex $xrun 0] [expr {$lowcaps + 3.4}] [lindex $xrun 1] [expr {$y2p - 3.4}]
+rect metal5 [lindex $xrun 0] [expr {$lowcaps + $padreach}] [lindex $xrun 1] [expr {$y2p - $padreach}]
 set rbright [expr {[lindex $xrun 0] - 0.7}]
 set rbleft [expr {$rbright - $w(RB)}]
 set rbfoot -1.9
 set rbtop [res RB $rbleft $rbfoot]
+if {$rbtop + 0.3 > $y2p - 1.0} {
+    error "RB: upper head at [format %.2f $rbtop] um is beyond the rfin run"
+}
 head RB $rbleft $rbtop
-rect metal3 $rbleft [expr {$rbtop - 0.3}] [lindex $xrun 1] [expr {$rbtop + 0.3}]
+# RB's upper head takes M1's current along its length, so the strap over it narrows in
+# steps away from the run
+set rbstrap [expr {[span metal3 $amps(M1)] / 2}]
+rect metal3 [expr {$rbright - $w(RB) / double($steps)}] [expr {$rbtop - $rbstrap}] [lindex $xrun 1] [expr {$rbtop + $rbstrap}]
+for {set step 1} {$step < $steps} {incr step} {
+    set reach [expr {max(0.2, [span metal3 [expr {$amps(M1) * ($steps - $step) / double($steps)}]] / 2)}]
+    rect metal3 [expr {$rbright - ($step + 1) * $w(RB) / double($steps)}] [expr {$rbtop - $reach}] \
+        [expr {$rbright - $step * $w(RB) / double($steps)}] [expr {$rbtop + $reach}]
+}
 stack 3 5 [lindex $xrun 0] [expr {$rbtop - 0.3}] [lindex $xrun 1] [expr {$rbtop + 0.3}]
 pin rfin metal5 $xtab [expr {$y1 + 3.0}]
 
@@ -478,7 +609,9 @@ pin rfin metal5 $xtab [expr {$y1 + 3.0}]
 set ytab [expr {$x3left + 1.6}]
 set rdleft [expr {$m1right - $w(RD) - 0.3}]
 set yband [list [expr {$y1 + [lindex $m1drain 0]}] [expr {$y1 + [lindex $m1drain 1]}]]
-set rdfoot [expr {[lindex $yband 1] + 0.55}]
+# RD's pSD reaches 0.37 um below the centre of its lower head, and pSD.j keeps it 0.3 um
+# from M1's gates, so a longer finger moves RD up
+set rdfoot [expr {max([lindex $yband 1] + 0.55, $y1 + $finger(M1) / 2 + 0.69)}]
 rect metal3 $m1left [lindex $yband 0] [expr {$m1right + 2.4}] [lindex $yband 1]
 rect metal3 $rdleft [lindex $yband 1] [expr {$rdleft + $w(RD)}] $rdfoot
 set rdtop [res RD $rdleft $rdfoot]
@@ -487,13 +620,17 @@ set ydrop [list [expr {$m1right + 0.8}] [expr {$m1right + 2.4}]]
 stack 3 5 [lindex $ydrop 0] [lindex $yband 0] [lindex $ydrop 1] [lindex $yband 1]
 rect metal5 [lindex $ydrop 0] -3.4 [lindex $ydrop 1] [lindex $yband 1]
 rect metal5 [lindex $ydrop 0] -3.4 [expr {$ytab + 0.8}] -2.6
-rect metal5 [expr {$ytab - 0.8}] -3.4 [expr {$ytab + 0.8}] [expr {$lowcaps + 3.4}]
+rect metal5 [expr {$ytab - 0.8}] -3.4 [expr {$ytab + 0.8}] [expr {$lowcaps + $padreach}]
 
 # g1: CG1 and RG1 beyond RB
 set cg1right [expr {$rbleft - 4.0}]
 set cg1left [expr {$cg1right - $w(CG1) - 1.2}]
 set cg1bottom -5.0
-set g1tab 6.0
+# the g1 run crosses the rfin run below the via stack at RB's upper head
+set g1tab [expr {min(6.0, $rbtop - 1.2)}]
+if {$g1tab - 0.6 < [lindex $rfband 0] + 0.25} {
+    error "RB: too short for the g1 run to pass under its upper head"
+}
 cap CG1 $cg1left $cg1bottom
 tab top [edge CG1 $cg1left $cg1bottom e] $g1tab
 tab bottom [edge CG1 $cg1left $cg1bottom e] -1.5
@@ -522,8 +659,16 @@ rect metal5 [expr {$cg1right}] -2.3 $rbleft -0.7
 # vss strap from CG1 to the decoupling block, where it drops to the bottom plates. The
 # decoupling's TopMetal1 is vdd.
 set decleft [expr {$rlright + 4.0}]
-rect metal6 [expr {$rbleft - 1.65}] [lindex $vssstrap 1] [expr {$decleft - 2.0}] [lindex $vssstrap 0]
 set vssamps [expr {$amps(M1) + $amps(M2NA) + $amps(M2NB) + $amps(M3)}]
+
+# Left of the NMOS row the strap carries only M1's current back from RB, so it is only as
+# wide as TM1.a allows, which still covers the TopVia1 cut of M1's tie by the 0.42 um of
+# TV1.d, and it keeps away from M1's source band and the rfin run
+set m1strap [expr {[lindex $vssstrap 1] + 1.65}]
+set stepx [expr {-$tiex - 0.5}]
+rect metal6 [expr {$rbleft - 1.65}] [lindex $vssstrap 1] $stepx $m1strap
+carries vss metal6 [expr {$m1strap - [lindex $vssstrap 1]}] $amps(M1)
+rect metal6 $stepx [lindex $vssstrap 1] [expr {$decleft - 2.0}] [lindex $vssstrap 0]
 carries vss metal6 [expr {[lindex $vssstrap 0] - [lindex $vssstrap 1]}] $vssamps
 set droplength [expr {ceil([cuts via5 $vssamps] / 2.0) * 0.84 - 0.2}]
 set dropright [expr {$decleft - 2.5}]
@@ -541,23 +686,27 @@ head RL $rlleft $rltop
 riser $rlleft [expr {$rltop - 0.2}] $rlright [expr {$rltop + 0.7}]
 rect metal6 [expr {$rlleft - 0.45}] [lindex $vddstrap 0] [expr {$rlright + 0.45}] [expr {$rltop + 1.15}]
 
-# decoupling: two rows of five plates
+# decoupling: the plates in two rows
+if {$n(CDEC) % 2} {
+    error "CDEC: $n(CDEC) plates do not fill two rows"
+}
 set decpitch [expr {$w(CDEC) + 1.2 + 2.0}]
 set decrows [list [expr {-2.0 - $w(CDEC) - 1.2}] 1.0]
+set columns [expr {$n(CDEC) / 2}]
 set index 0
 foreach y $decrows {
-    for {set column 0} {$column < 5} {incr column} {
+    for {set column 0} {$column < $columns} {incr column} {
         incr index
         set w(CDEC$index) $w(CDEC)
         set l(CDEC$index) $l(CDEC)
         cap CDEC$index [expr {$decleft + $column * $decpitch}] $y
     }
 }
-set decright [expr {$decleft + 5 * $decpitch - 2.0}]
+set decright [expr {$decleft + $columns * $decpitch - 2.0}]
 set dectop [expr {[lindex $decrows 1] + $w(CDEC) + 1.2}]
 set decbottom [lindex $decrows 0]
 rect metal5 $decleft $decbottom $decright $dectop
-for {set column 0} {$column < 5} {incr column} {
+for {set column 0} {$column < $columns} {incr column} {
     set middle [expr {$decleft + $column * $decpitch + ($w(CDEC) + 1.2) / 2}]
     rect metal6 [expr {$middle - 5.0}] [expr {$decbottom + 1.0}] [expr {$middle + 5.0}] [expr {$dectop - 1.0}]
 }
