@@ -2,7 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := lna_cg lna_cancel lna_combiner lna_bias
+CORE_LEAVES := lna_cg lna_cancel lna_combiner
+LEAVES := $(CORE_LEAVES) lna_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
@@ -22,7 +23,7 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # the sizes of lna_core for the layout and for the benches' finger copies, from the netlists
-CORE_NETLISTS := $(NETLISTS) cells/lna_core.spice
+CORE_NETLISTS := $(CORE_LEAVES:%=build/xschem/%.spice) cells/lna_core.spice
 build/xschem/probes.spice: layout/sizes.py $(CORE_NETLISTS)
 	$(PYTHON) layout/sizes.py probes $@ $(CORE_NETLISTS)
 
