@@ -19,6 +19,11 @@ if $bias_ok eq 1
   let margin_m3 = v(rfout) - @n.xp3.nsg13_lv_nmos[vdss]
   print margin_m1 margin_m2n margin_m2p margin_m3
 
+  * the rfout loop's range, as the mc bench prints it for each sample
+  let margin_ota = v(xdut.vbp) - @n.xdut.xbias.xmlb.nsg13_lv_nmos[vdss]
+  let rfout_error_mv = 1e3*(v(rfout) - v(xdut.xbias.vset))
+  print margin_ota rfout_error_mv
+
   let supply_ma = -1e3*i(vdd)
   let i_m1_ma = 1e3*v(fingers_m1)*@n.xp1.nsg13_lv_nmos[ids]
   let i_m2n_ma = 1e3*v(fingers_m2n)*@n.xp2n.nsg13_lv_nmos[ids]

@@ -10,8 +10,8 @@ of iref gives 25 uA into MP0} -60 120 0 0 0.3 0.3 {}
 T {MP0 is the diode of pgate at 25 uA.
 MP1, MP2A, MP3A, MPK, MPC and MPT
 mirror it} 340 -300 0 0 0.3 0.3 {}
-T {MP1 gives 57 uA from pgate,
-1/16 of M1's 0.9 mA} 1240 -290 0 0 0.3 0.3 {}
+T {MP1 gives 64 uA from pgate,
+1/16 of M1's 1.0 mA} 1240 -290 0 0 0.3 0.3 {}
 T {MR1 is 1/16 of M1 (2.75u against
 44u) at the same L} 640 -20 0 0 0.3 0.3 {}
 T {RB1 has R_B's length at 1/16 of its
@@ -29,33 +29,35 @@ T {MCD puts vcas one V_GS above vset, so
 the cascodes MC2 and MC3 hold their
 replicas at a V_DS near vset. MPC feeds
 it 3 uA from pgate} 2860 -410 0 0 0.3 0.3 {}
-T {RS1 and RS2 divide vdd at 0.4, and the
-3 uA of MCD lifts vset to 0.50 V. A
+T {RS1 and RS2 divide vdd at 0.43, and the
+3 uA of MCD lifts vset to 0.53 V. A
 divider follows the supply and not the
 spread of rppd} 3440 -250 0 0 0.3 0.3 {}
 T {MP2A from pgate and MP2B from pb give
-half each of the replica's 178 uA, so
+half each of the replica's 190 uA, so
 that gm2n rather than the current holds
 over temperature} 520 430 0 0 0.3 0.3 {}
 T {MC2 cascodes MR2 from vcas} 300 760 0 0 0.3 0.3 {}
-T {MR2 is 1/38 of M2N (2.375u against
-90u) at the same L} 300 850 0 0 0.3 0.3 {}
+T {MR2 is 1/38 of M2N (1.98u against
+75u) at the same L} 300 850 0 0 0.3 0.3 {}
 T {CB2, about 0.9 pF, decouples vb2 and
 compensates the replica loop} 760 680 0 0 0.3 0.3 {}
 T {MP3A from pgate and MP3B from pb give
-half each of the replica's 72 uA, so
+half each of the replica's 62 uA, so
 that gm3 rather than the current holds
 over temperature} 1820 430 0 0 0.3 0.3 {}
 T {MC3 cascodes MR3 from vcas} 1600 760 0 0 0.3 0.3 {}
-T {MR3 is 1/20 of M3 (1.1u against
-22u) at the same L} 1600 850 0 0 0.3 0.3 {}
+T {MR3 is 1/20 of M3 (0.77u against
+15.4u) at the same L} 1600 850 0 0 0.3 0.3 {}
 T {CB3, about 0.9 pF, decouples vb3 and
 compensates the replica loop} 2060 680 0 0 0.3 0.3 {}
 T {MPT, the OTA's tail, gives
 3.6 uA from pgate} 3100 430 0 0 0.3 0.3 {}
 T {MA1 and MA2 compare sense with vset
 over the mirror MLA and MLB. vbp rises
-with rfout, which throttles M2P} 3320 870 0 0 0.3 0.3 {}
+with rfout, which throttles M2P.
+MLA and MLB are wide so that MLB stays
+saturated with vbp near 0.15 V at slow} 3320 870 0 0 0.3 0.3 {}
 T {CBP, about 9.6 pF, is the loop's
 dominant pole. It returns to vdd so
 that M2P's gate follows supply ripple} 3380 570 0 0 0.3 0.3 {}
@@ -118,7 +120,7 @@ C {lab_pin.sym} 220 80 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MP1
 l=0.5u
-w=19.2u
+w=21.32u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -132,7 +134,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1120 140 0 0 {name=RB1
 w=0.625u
-l=10u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -265,7 +267,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=RS2
 w=0.5u
-l=24u
+l=27u
 model=rppd
 body=vss
 spiceprefix=X
@@ -312,28 +314,28 @@ C {lab_pin.sym} 3100 0 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 80 0 1 {name=l39 sig_type=std_logic lab=vset}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP2A
 l=0.5u
-w=29.5u
+w=31.8u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 1 {name=MP2B
 l=0.5u
-w=22.4u
+w=24.16u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 700 0 0 {name=MC2
 l=0.13u
-w=10u
+w=10.78u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 860 0 0 {name=MR2
 l=0.13u
-w=2.375u
+w=1.98u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -384,28 +386,28 @@ C {lab_pin.sym} 150 930 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 780 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=MP3A
 l=0.5u
-w=11.9u
+w=10.26u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 500 0 1 {name=MP3B
 l=0.5u
-w=9u
+w=7.76u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1430 700 0 0 {name=MC3
 l=0.13u
-w=4u
+w=3.45u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1430 860 0 0 {name=MR3
 l=0.13u
-w=1.1u
+w=0.77u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -491,14 +493,14 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2860 900 0 1 {name=MLA
 l=2u
-w=2u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 900 0 0 {name=MLB
 l=2u
-w=2u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -5,17 +5,22 @@ V {}
 S {}
 E {}
 T {M2P carries most of what M2N and M3 sink,
-so R_L carries only about 2 mA. Wider costs
-C_gd on x and S11, narrower costs vbp at slow} 720 -300 0 0 0.3 0.3 {}
-T {M2N, 90u at about 7 mA} 720 150 0 0 0.3 0.3 {}
+so R_L carries only about 2.4 mA. 110u at
+6.7 mA. Wider costs C_gd on x and S11,
+narrower costs vbp at slow} 760 -360 0 0 0.3 0.3 {}
+T {M2N, 75u at about 7.6 mA. Its
+density is higher than M2P's, which
+buys gain per fF of C_gd at x} 720 150 0 0 0.3 0.3 {}
 T {C_c2p and C_c2n over 10 times
 their gate's capacitance} -20 -40 0 0 0.3 0.3 {}
-T {gate feeds 5.2 kOhm, at least 5 kOhm
-so that they do not load x} 380 -40 0 0 0.3 0.3 {}
-T {R_S2P about 22 ohm in series with M2P's gate damps the
-feedback through C_gd above the band (Rollett K) on the
-extracted core, for about 0.15 dB of NF} 380 -120 0 0 0.3 0.3 {}
-T {vbp comes from the rfout loop} 380 -340 0 0 0.3 0.3 {}
+T {gate feeds about 16 kOhm, long so that
+neither their noise nor their load
+reaches the gates} 380 -40 0 0 0.3 0.3 {}
+T {R_S2P, about 16.5 ohm in series with M2P's gate, damps the
+feedback through C_gd above the band (Rollett K). It is rppd,
+because rsil's tempco lowers it at the cold corners, where K is
+least, and raises it at the hot ones, where gain and NF are} -340 -180 0 0 0.3 0.3 {}
+T {vbp comes from the rfout loop} 80 -380 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=x}
 C {opin.sym} -400 -370 0 0 {name=p2 lab=rfout}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=vb2}
@@ -24,8 +29,8 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M2P
 l=0.13u
-w=95u
-ng=38
+w=110u
+ng=44
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -40,10 +45,10 @@ C {lab_pin.sym} 720 0 0 1 {name=l3 sig_type=std_logic lab=rfout}
 N 300 -200 500 -200 {lab=g2p}
 C {lab_pin.sym} 580 -200 0 0 {name=l20 sig_type=std_logic lab=g2pi}
 C {lab_pin.sym} 500 -200 0 1 {name=l22 sig_type=std_logic lab=g2p}
-C {sg13g2_pr/rsil.sym} 540 -110 0 0 {name=RS2P
-w=2u
-l=5u
-model=rsil
+C {sg13g2_pr/rppd.sym} 540 -110 0 0 {name=RS2P
+w=20u
+l=1u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
@@ -63,7 +68,7 @@ N 300 -110 300 -60 {lab=x}
 C {lab_pin.sym} 300 -60 0 0 {name=l4 sig_type=std_logic lab=x}
 C {sg13g2_pr/rppd.sym} 450 -270 0 0 {name=RG2P
 w=0.5u
-l=10u
+l=30u
 model=rppd
 body=vss
 spiceprefix=X
@@ -74,8 +79,8 @@ N 450 -300 450 -330 {lab=vbp}
 C {lab_pin.sym} 450 -330 0 0 {name=l5 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2N
 l=0.13u
-w=90u
-ng=36
+w=75u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -95,7 +100,7 @@ N 300 110 300 60 {lab=x}
 C {lab_pin.sym} 300 60 0 0 {name=l8 sig_type=std_logic lab=x}
 C {sg13g2_pr/rppd.sym} 450 270 0 0 {name=RG2N
 w=0.5u
-l=10u
+l=30u
 model=rppd
 body=vss
 spiceprefix=X

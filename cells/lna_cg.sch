@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {M1 common gate, 44u at 0.9 mA. Wide for a
+T {M1 common gate, 44u at 1.0 mA. Wide for a
 low V_GS, so vg1 fits its window at slow_cold} 820 -40 0 0 0.3 0.3 {}
-T {R_d about 220 ohm, V(y) about 0.98 V.
-Sets the cancelling with M3 and the pole
-at y, which tilts the band} 820 -200 0 0 0.3 0.3 {}
-T {R_B about 265 ohm, V(x) about 0.24 V.
+T {R_d about 340 ohm, V(y) about 0.86 V.
+Long against a narrow M3, because its
+noise share falls as R_s/R_d. Sets the
+cancelling with M3 and the pole at y} 820 -260 0 0 0.3 0.3 {}
+T {R_B about 240 ohm, V(x) about 0.24 V.
 Set together with I1 against vg1's
 window at slow_cold} 820 130 0 0 0.3 0.3 {}
 T {gate feed 5.2 kOhm} 140 -140 0 0 0.3 0.3 {}
@@ -49,7 +50,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 -170 0 0 {name=RD
 w=5u
-l=4u
+l=6.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -57,7 +58,7 @@ b=0
 m=1}
 C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RB
 w=10u
-l=10u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X

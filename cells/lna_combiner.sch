@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {R_L about 305 ohm. The output pole sets the
+T {R_L about 280 ohm. The output pole sets the
 gain at 6 GHz, so R_L is chosen for the band's
 gain and its tilt, not for low-frequency gain} 720 -300 0 0 0.3 0.3 {}
-T {M3 sized with R_d for the cancelling} 720 150 0 0 0.3 0.3 {}
-T {C_c3 over 10 C_in3. Its bottom plate
-loads y, so it is no larger than needed} -20 260 0 0 0.3 0.3 {}
-T {R_g3 5.2 kOhm, at least 5 kOhm} 380 360 0 0 0.3 0.3 {}
+T {M3, 15.4u at about 1.5 mA, sized
+with R_d for the cancelling} 720 150 0 0 0.3 0.3 {}
+T {C_c3 over 10 C_in3. Its plates load
+y and g3, so it is no larger than needed} -20 260 0 0 0.3 0.3 {}
+T {R_g3 about 16 kOhm} 380 360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=y}
 C {opin.sym} -400 -370 0 0 {name=p2 lab=rfout}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=vb3}
@@ -18,7 +19,7 @@ C {iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/rppd.sym} 620 -200 0 0 {name=RL
 w=10u
-l=11.5u
+l=10.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -32,8 +33,8 @@ N 620 0 720 0 {lab=rfout}
 C {lab_pin.sym} 720 0 0 1 {name=l2 sig_type=std_logic lab=rfout}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M3
 l=0.13u
-w=22u
-ng=10
+w=15.4u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -45,8 +46,8 @@ N 300 200 580 200 {lab=g3}
 C {lab_pin.sym} 520 200 0 0 {name=l5 sig_type=std_logic lab=g3}
 C {sg13g2_pr/cap_cmim.sym} 300 140 0 0 {name=CC3
 model=cap_cmim
-w=20u
-l=20u
+w=14u
+l=14u
 m=1
 spiceprefix=X}
 N 300 170 300 200 {lab=g3}
@@ -54,7 +55,7 @@ N 300 110 300 60 {lab=y}
 C {lab_pin.sym} 300 60 0 0 {name=l6 sig_type=std_logic lab=y}
 C {sg13g2_pr/rppd.sym} 450 270 0 0 {name=RG3
 w=0.5u
-l=10u
+l=30u
 model=rppd
 body=vss
 spiceprefix=X

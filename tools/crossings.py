@@ -39,6 +39,7 @@ FIGURES = [
     ("noise", "nf_max_db", "NF max (dB)"),
     ("sparam", "k_min", "K min"),
     ("sparam", "delta_max", "delta max"),
+    ("ac", "rfout_error_mv", "rfout against the set point (mV)"),
 ]
 FIGURES += [("pad", f"{name}_{pad}ff", f"{title}, {pad} fF at rfin (dB)")
             for pad in PADS for name, title in (("s11_max_db", "S11 max"), ("nf_max_db", "NF max"))]
@@ -175,8 +176,9 @@ def main():
         "",
         "A figure is marked against the rows of signoff/lna.limits.toml that hold at every corner,",
         "whose bounds stand in the second column.",
-        "The bias margins are the headroom above V_DSAT that the ac bench prints for each device at its",
-        "operating point, and have no row of their own. A negative margin means the device is in triode.",
+        "The bias margins are the headroom above V_DSAT that the ac bench prints at the operating point",
+        "for each RF device and for the output device of the rfout loop's OTA. They have no row of their",
+        "own, and a negative margin means the device is in triode.",
         "A figure that its bench did not print is marked failed.",
         "",
         *rows,
