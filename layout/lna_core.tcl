@@ -15,12 +15,12 @@ source build/layout/sizes.tcl
 # DC current in mA at the worst of the five corners, for the straps and cuts. Each M2N
 # half takes half of M2N's current, and R_L carries I(M2N) + I(M3) - I(M2P).
 array set amps {
-    M1   0.99
-    M2NA 3.61
-    M2NB 3.61
-    M3   1.69
-    M2P  7.08
-    RL   2.8
+    M1   1.07
+    M2NA 3.955
+    M2NB 3.955
+    M3   1.53
+    M2P  7.55
+    RL   2.87
 }
 foreach name [array names amps] {
     if {[lsearch -exact $sizes $name] < 0} {
