@@ -535,7 +535,8 @@ coupler CC3 $x3left $y3bottom [list y n [expr {$x3left + 1.6}] 0] [list g3 n 0]
 
 # g2p
 stack 2 4 [expr {$g2ptab - 0.6}] [expr {$g2p - 0.3}] [expr {$g2ptab + 0.6}] [expr {$y2p - 2.2}]
-set rg2pleft [expr {$x2pright + 0.8}]
+# RS2P is wide and short, so RG2P stands right of whichever of CC2P and RS2P reaches further
+set rg2pleft [expr {max($x2pright + 0.8, $g2ptab + $w(RS2P) / 2.0 + 1.0)}]
 set rg2ptop [res RG2P $rg2pleft $g2p]
 rect metal2 [expr {$g2ptab + 0.1 - $w(RS2P) / 2.0}] [expr {$g2p - 0.2}] [expr {$rg2pleft + $w(RG2P) - 0.07}] [expr {$g2p + 0.2}]
 pad RG2P $rg2pleft $rg2ptop
