@@ -505,6 +505,13 @@ set m1left [expr {$x1 - $h1}]
 set m1right [expr {$x1 + $h1}]
 set m1tie [expr {$m1left - 0.85}]
 
+# RD above M1's drain band. Its pSD reaches 0.37 um below the centre of its lower head,
+# and pSD.j keeps it 0.3 um from M1's gates, so a longer finger moves RD up.
+set rdleft [expr {$m1right - $w(RD) - 0.3}]
+set yband [list [expr {$y1 + [lindex $m1drain 0]}] [expr {$y1 + [lindex $m1drain 1]}]]
+set rdfoot [expr {max([lindex $yband 1] + 0.55, $y1 + $finger(M1) / 2 + 0.69)}]
+set rdtop [expr {$rdfoot + $l(RD) + 0.48}]
+
 # g2pi: the gate stopper sits on M2P's gate strap, under CC2P's g2p tab. CC2P reaches
 # from its rfin tab, on the rfin run left of M1's tie, towards M2P's centre.
 set xtab [expr {$m1tie - 0.35 - 0.6 - 0.8}]
@@ -527,7 +534,9 @@ set x3left [expr {-$w(CC3) / 2.0 - 0.6}]
 set x2nleft [expr {$x3left - $capgap - $w(CC2N) - 1.2}]
 set y2nbottom [expr {$lowcaps - $w(CC2N) - 1.2}]
 set y3bottom [expr {$lowcaps - $w(CC3) - 1.2}]
-set y2p [expr {$g2p + 3.1}]
+# CC2P's top plate starts 0.8 um inside its Metal5 and keeps the 1.64 um of TM1.b from
+# the TopMetal1 that reaches 1.15 um past the centre of RD's upper head
+set y2p [expr {max($g2p + 3.1, $rdtop + 1.15 + 1.64 - 0.8)}]
 set g2ntab [expr {$x2nleft + $w(CC2N) + 1.2 - 1.9}]
 coupler CC2N $x2nleft $y2nbottom [list rfin n $xtab 0] [list g2n n $g2ntab]
 coupler CC2P $x2pleft $y2p [list rfin s $xtab 0] [list g2p s $g2ptab]
@@ -608,14 +617,9 @@ pin rfin metal5 $xtab [expr {$y1 + 3.0}]
 
 # y: M1's drains, RD, a Metal5 run down to CC3
 set ytab [expr {$x3left + 1.6}]
-set rdleft [expr {$m1right - $w(RD) - 0.3}]
-set yband [list [expr {$y1 + [lindex $m1drain 0]}] [expr {$y1 + [lindex $m1drain 1]}]]
-# RD's pSD reaches 0.37 um below the centre of its lower head, and pSD.j keeps it 0.3 um
-# from M1's gates, so a longer finger moves RD up
-set rdfoot [expr {max([lindex $yband 1] + 0.55, $y1 + $finger(M1) / 2 + 0.69)}]
 rect metal3 $m1left [lindex $yband 0] [expr {$m1right + 2.4}] [lindex $yband 1]
 rect metal3 $rdleft [lindex $yband 1] [expr {$rdleft + $w(RD)}] $rdfoot
-set rdtop [res RD $rdleft $rdfoot]
+res RD $rdleft $rdfoot
 head RD $rdleft $rdfoot
 set ydrop [list [expr {$m1right + 0.8}] [expr {$m1right + 2.4}]]
 stack 3 5 [lindex $ydrop 0] [lindex $yband 0] [lindex $ydrop 1] [lindex $yband 1]
