@@ -554,3 +554,59 @@ typical against 3.98 dB, noise bench, extracted). CG1 at 8 um a side left its ga
 plate, so the gain fault takes CG1 at 15 um (11.96 dB at slow against 12.08 dB). `signoff run
 signoff/lna.toml --only faults` catches both. The layout has since taken its sizes from the
 netlists, so each fault now patches the schematic alone and draws the same GDS as before.
+
+## DRC errors of the drawing at the retuned sizes
+
+`make netlists layout` at the retuned sizes (commit 6673bf1) gave 9 errors in Magic's DRC, in
+two places. R_S2P, now rppd 20 um wide and 1 um long, is centred under CC2P's g2p tab and ran
+over RG2P, which stood 0.8 um right of CC2P. And the shorter R_S2P let CC2P come down by 4 um,
+while R_d at 6.3 um raised RD's upper head, so the TopMetal1 over that head (vdd) came under
+CC2P's plates (TM1.b, MIM.i and the space from the MIM to TopVia1). Fix: RG2P stands 1 um right
+of R_S2P, and CC2P sits as low as TM1.b allows above RD's upper head. The redrawn core is DRC
+clean in the kit's deck, matches in LVS, and passes `make kit-rules` and
+`signoff run signoff/lna_core.toml`.
+
+The halves of M2N (15 fingers) and M3 (7 fingers) are the first odd finger counts that the
+script has drawn. Each of them now starts with a source column on its left and ends with a
+drain column on its right, so the gates keep their common centroid and the rfout sheet's teeth
+follow the drains. The three end drains carry the wider end diffusion of the cell (0.85 against
+0.475 um² on M2N), which sat on vss when both ends were sources.
+
+`make layout-caps` with the nets g2n, g2p, g2pi and g3 added (xcancel_g2n and so on in the
+extracted netlist), against the drawing before the retune, in fF to vss / to all nets. The last
+three columns give what each net's wiring costs, from runs on copies of the extracted netlist
+with every capacitor of that net deleted (the change when it is deleted, in dB).
+
+| Net | Before the retune | Redrawn | Gain, slow | S11, slow | NF, typical |
+|---|---|---|---|---|---|
+| rfin (X) | 15.0 / 27.4 | 14.5 / 27.7 | +0.023 | -0.285 | -0.020 |
+| y | 5.5 / 12.1 | 4.9 / 10.9 | +0.131 | +0.050 | -0.051 |
+| rfout | 6.4 / 13.8 | 6.5 / 14.3 | +0.227 | +0.087 | -0.006 |
+| g2n | 27.9 / 34.7 | 26.2 / 32.5 | +0.067 | -0.365 | -0.046 |
+| g2p | 12.5 / 15.5 | 15.2 / 21.3 | +0.025 | -0.200 | -0.029 |
+| g2pi | 2.8 / 10.7 | 3.8 / 15.8 | +0.050 | -0.126 | -0.023 |
+| g3 | 9.0 / 12.6 | 6.0 / 8.9 | +0.125 | +0.028 | -0.056 |
+
+The ac, noise and sparam benches on the redrawn core (`signoff sim signoff/lna.toml BENCH
+--corner CORNER`), beside the estimate that the retune made on edited copies of the extracted
+netlist of the drawing before it:
+
+| Figure | Source | typical | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|
+| Gain, least (dB) | redrawn | 13.753 | 12.275 | 13.571 | 14.759 | 13.090 |
+| Gain, least (dB) | estimate | 13.74 | 12.27 | 13.56 | 14.75 | 13.08 |
+| Flatness (dB) | redrawn | 0.827 | 0.855 | 0.958 | 0.799 | 0.775 |
+| S11, greatest (dB) | redrawn | -7.566 | -7.878 | -8.005 | -7.239 | -7.324 |
+| S11, greatest (dB) | estimate | -7.60 | -7.92 | -8.04 | -7.27 | -7.36 |
+| NF, greatest (dB) | redrawn | 3.893 | 4.719 | 3.286 | 3.167 | 4.378 |
+| NF, greatest (dB) | estimate | 3.90 | 4.72 | 3.29 | 3.17 | 4.38 |
+| Rollett K, least | redrawn | 1.192 | 1.260 | 1.175 | 1.156 | 1.241 |
+
+The estimate gave flatness of at most 0.958 dB and K of at least 1.14. Gain and NF come out at
+the estimate or a little better (by up to 0.013 and 0.007 dB). S11 is 0.03 to 0.04 dB short at
+every corner, which leaves -7.239 dB at fast, 0.011 dB short of the plan's margin budget of
+-7.25 dB that the estimate met. Most of the new wiring at the input side lies on g2p and g2pi
+(5.8 and 5.1 fF more to all nets), in R_S2P's 20 um heads and in M2P's longer gate strap, which
+follow the sizes. A second drawing raised CC2P 1 um further from RD's vdd riser. It moved 0.5 fF
+of rfin's coupling and 0.3 fF of g2p's from vdd onto vss, and no figure moved by more than 0.001
+dB, so it was dropped.
