@@ -630,15 +630,27 @@ rect metal5 [expr {$ytab - 0.8}] -3.4 [expr {$ytab + 0.8}] [expr {$lowcaps + $pa
 # g1: CG1 and RG1 beyond RB
 set cg1right [expr {$rbleft - 4.0}]
 set cg1left [expr {$cg1right - $w(CG1) - 1.2}]
-set cg1bottom -5.0
 # the g1 run crosses the rfin run below the via stack at RB's upper head
 set g1tab [expr {min(6.0, $rbtop - 1.2)}]
 if {$g1tab - 0.6 < [lindex $rfband 0] + 0.25} {
     error "RB: too short for the g1 run to pass under its upper head"
 }
+# A plate too small to reach from the vss run up to the g1 tab sits at the g1 tab, and a
+# Metal5 strap takes its vss tab down to the vss run.
+set cg1bottom -5.0
+set vsstab -1.5
+set cg1size [expr {$w(CG1) + 1.2}]
+if {$cg1bottom + $cg1size < $g1tab + 1.4} {
+    set cg1bottom [expr {$g1tab + 1.4 - $cg1size}]
+    set vsstab [expr {$cg1bottom + 1.0}]
+    if {$vsstab + 2.1 > $g1tab} {
+        error "CG1: [format %.2f $w(CG1)] um is too small for its two tabs"
+    }
+    rect metal5 [expr {$cg1right + 1.0}] -2.3 [expr {$cg1right + 2.2}] [expr {$vsstab + 0.8}]
+}
 cap CG1 $cg1left $cg1bottom
 tab top [edge CG1 $cg1left $cg1bottom e] $g1tab
-tab bottom [edge CG1 $cg1left $cg1bottom e] -1.5
+tab bottom [edge CG1 $cg1left $cg1bottom e] $vsstab
 set gx [expr {$m1left + 0.8}]
 set g1drop [expr {min($y1 - $finger(M1) / 2 - 0.45, [lindex $rfband 1] - 0.25)}]
 rect metal2 [expr {$gx - 0.5}] [expr {$g1drop - 0.45}] [expr {$gx + 0.5}] [expr {$y1 - $finger(M1) / 2 - 0.45}]
