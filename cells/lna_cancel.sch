@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {M2P carries most of what M2N and M3 sink,
-so R_L carries only about 2.4 mA. 110u at
+so R_L carries only about 2.4 mA. 107.5u at
 6.7 mA. Wider costs C_gd on x and S11,
 narrower costs vbp at slow} 760 -360 0 0 0.3 0.3 {}
 T {M2N, 75u at about 7.6 mA. Its
@@ -29,8 +29,8 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M2P
 l=0.13u
-w=110u
-ng=44
+w=107.5u
+ng=43
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
