@@ -23,7 +23,7 @@ END = "<!-- end -->"
 PORTS = [("rfin", "in", "bias_rfin", "RF input, driven through a DC block"),
          ("rfout", "out", "bias_rfout", "to the mixer, which is AC-coupled"),
          ("iref", "in", "bias_iref", "100 uA reference current, sunk into the IP")]
-SUPPLY = [("supply_gain_1mhz_db", "1 MHz"), ("supply_gain_loop_db", "1.08 MHz, rfout loop"),
+SUPPLY = [("supply_gain_1mhz_db", "1 MHz"), ("supply_gain_loop_db", "1.16 MHz, rfout loop"),
           ("supply_gain_1ghz_db", "1 GHz"), ("supply_gain_5g5_db", "5.5 GHz"), ("supply_gain_max_db", "peak")]
 
 Run = namedtuple("Run", "command config benches corner schematic folder")
