@@ -387,8 +387,9 @@ In B2, R_B near 320 ohm with M1 at 32 um and 0.74 mA took NF from 3.53 to 3.18 d
 gain and S11 (R_B's share of F - 1 from 0.26 to 0.16), with V(rfin) unchanged at 0.24 V.
 
 B2 is now the design, drawn and extracted. The figures in the fix column below and in the
-next table are from the extracted core with lna_bias as its hand-written netlist (``signoff sim
-signoff/lna.toml BENCH`` on the committed tree), unless a figure says schematic. Since the
+next table are from the extracted core of the drawing before the margin retune, with lna_bias as
+its schematic (``signoff sim signoff/lna.toml BENCH``), unless a figure says schematic. lna_bias
+was a hand-written netlist then, and its xschem drawing gives the same figures. Since the
 drawing the schematic carries no estimated wire loads, because the drawn core replaces them in
 every run that signoff judges. The tables above describe the cascode form. Their entries that
 name M4, the bleed MB, vb4, vbb or node S no longer apply, and the benches no longer print the
@@ -427,7 +428,7 @@ figures named there for those parts.
      - R_B and I1 are set together against vg1's window at slow_cold. M1 is 44 um in 22
        fingers at 0.9 mA and R_B is rppd, 10 um wide and 10 um long, about 265 ohm
        (lna_cg). M1's replica in
-       lna_bias is 1/16 of M1 on 16 times R_B (the same squares at 1/16 of the width). vg1
+       lna_bias is 1/16 of M1 on 16 times R_B (R_B's length at 1/16 of its width). vg1
        is 0.917 V at slow_cold (ac bench, schematic), and R_B's share of F - 1 is 0.19
        at typical (split bench, schematic). R_B stays near 265 ohm rather than 300 ohm,
        because at 300 ohm vg1 left its window at slow_cold (design failures, vg1 out of
@@ -578,12 +579,13 @@ extracted, NF came to 3.98 dB at typical and 4.78 dB at slow, and S11 at fast to
        M2N. The worst of 40 mismatch samples (sigma(I2N) about 0.2 mA with a 1/25 replica,
        absorbed by M2P) puts vbp near 0.10 V and M2P 0.09 V from triode. A set point made as
        iref times an rppd rises 11 % at slow.
-     - The set point is 0.4 vdd from the rppd divider xrs1 and xrs2, so it follows the supply
+     - The set point is about 0.44 vdd (0.4 vdd before the margin retune) from the rppd
+       divider xrs1 and xrs2 and the small current of xmcd, so it follows the supply
        and not the resistors' spread. At slow it moves current from M2P into R_L, so that M2N
        and M2P share the headroom. The replicas take their V_DS from it (T3). Over the 40
-       samples at slow, vbp is at least 0.114 V and M2P at least 0.217 V above V_DSAT (mc
-       bench), with every sample passing. vbp misses its 0.25 V budget (design failures,
-       budgets of the complementary pair).
+       samples at slow, vbp is at least 0.142 V and M2P at least 0.195 V above V_DSAT (mc
+       bench, redrawn core), with every sample passing. The 0.25 V budget for vbp gave way
+       to the OTA's own margin in the margin plan (M2 below).
      - mc bench at slow: ``bias_vbp`` and ``margin_m2p`` of every sample, and the bias check,
        which withholds a sample's figures when vbp leaves 0.1 V to vdd - 0.25 V.
    * - V4
@@ -593,9 +595,10 @@ extracted, NF came to 3.98 dB at typical and 4.78 dB at slow, and S11 at fast to
        0.32 through R_L alone. No bench saw it, because vdd is ideal.
      - lna_core carries 30 pF of vdd-to-vss decoupling in ten cap_cmim plates, and vbp is
        bypassed to vdd (xcbp), so that M2P's gate follows the supply. The supply bench puts a
-       tone on vdd and prints the gain to rfout. At typical it is -4.2 dB at 1 MHz, -4.0 dB
-       at the rfout loop's bandwidth (1.08 MHz), +4.7 dB at 1 GHz and -0.4 dB at 5.5 GHz,
-       with a peak of +5.2 dB near 160 MHz (supply bench).
+       tone on vdd and prints the gain to rfout. At typical it is -4.6 dB at 1 MHz, -4.3 dB
+       at the rfout loop's bandwidth (1.16 MHz), +6.3 dB at 1 GHz and +1.5 dB at 5.5 GHz,
+       with a peak of +7.2 dB (supply bench, redrawn core). The wider M2P of the margin
+       retune raised it by 1.6 to 1.9 dB above 1 GHz.
      - The supply bench at every corner. No row reads it, and its figures are for the
        datasheet.
    * - V5
@@ -607,3 +610,72 @@ extracted, NF came to 3.98 dB at typical and 4.78 dB at slow, and S11 at fast to
        M2N and 1/20 of M3, and V3 is checked with these ratios. It draws 0.55 mA at typical
        (ac bench, ``supply_ma`` less ``i_m1_ma``, ``i_m2n_ma`` and ``i_m3_ma``).
      - The mc bench, and the ac bench's currents at every corner.
+
+Review of the drawn complementary pair
+--------------------------------------
+
+The drawn core of B2 met every locked row at the five corners with margins of 0.02 dB on NF at
+typical, 0.08 dB on gain at slow and 0.30 dB on S11 at fast, and K of 1.03 at fast. One reviewer
+who had no part in the margin plan then read it and the built design, by hand calculation, and
+found M1 to M4. The margin retune and the redraw that answer them are in the design failures
+(margin budgets on the extracted core, the rfout loop's OTA, and the gain fault). Figures in the
+fix column are from the redrawn core, extracted, with lna_bias as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - blocker
+     - The first margin budget asked 3.7 dB of NF at typical from R_d against M3 and from a
+       damping in place of R_S2P. K at 1.1 needs R_S2P longer, not shorter, and no series RC
+       element damps at 28 GHz with less resistance in the band. A shunt RC at M2P's gate
+       needs 160 to 190 fF, most of which reaches X.
+     - K comes from R_S2P, now 16.5 ohm of rppd (20 um by 1 um) in place of 22 ohm of rsil,
+       because rsil's tempco made it least at the cold corners, where K is least, and largest
+       at the hot ones, where gain and NF are least. K is at least 1.15 at the five corners
+       and 1.13 at ff, 1.32 V, -40 C with wcs passives. R_d rose to about 340 ohm against M3
+       at 15.4 um, and R_B fell to about 240 ohm with I1 raised to hold V(rfin). NF at
+       typical is 3.89 dB against the budget of 3.75 dB, missed after three recorded attempts
+       (best 3.69 dB, at the cost of gain at slow). F - 1 at typical on the schematic is 1.33,
+       of which M2P holds 0.43, M2N 0.33, R_B 0.22, R_d 0.13 and R_S2P 0.09.
+     - noise and sparam benches at the five corners; ``make crossings`` at ff, 1.32 V, -40 C,
+       wcs; split bench (schematic).
+   * - M2
+     - major
+     - Raising gain at slow by 0.42 dB and vbp at the worst mismatch sample by 0.13 V pull
+       M2P in opposite directions, and the last 0.11 V of vbp would need 2.7 mA out of M2P,
+       which fails a row wherever it goes.
+     - Gain is at least 12.26 dB at the five corners (slow). The 0.25 V figure for vbp gave
+       way to what it protects, and the mc bench now prints both. The OTA's output device
+       xmlb was in triode at slow in every sample (-0.054 V at worst), so its load mirror is
+       16 um by 2 um, and vbp rose at slow with M2P at 43 fingers, M2N at 30 fingers and a
+       higher density, and the set point at 0.44 vdd. xmlb keeps at least 0.009 V above
+       V_DSAT in the worst of 40 samples at slow and 0.018 V at ss, 1.08 V, 85 C with bcs
+       passives, and rfout stays within 4 mV of the set point in every sample.
+     - mc bench at slow (``margin_ota``, ``rfout_error_mv``, ``bias_vbp`` of each sample); ac
+       bench at every corner and under ``make crossings`` (the same two figures).
+   * - M3
+     - major
+     - Once the margins are met, the faulted designs pass every row. CG1 at 15 um moved gain
+       at slow by 0.12 dB, and RG3 at 0.5 um NF at typical by 0.24 dB.
+     - Each circuit fault moves its figure by more than twice its row's margin, measured on
+       the final core. CG1 is entered at 4.5 um a side and moves gain at slow from 12.26 to
+       11.63 dB against a margin of 0.26 dB, and the model's fitted gain at typical from
+       14.16 to 13.33 dB. RG3 at 0.5 um moves NF at typical from 3.89 to 4.23 dB against a
+       margin of 0.11 dB. The layout script draws a CG1 plate that small with a strap to vss.
+     - signoff's faults group in CI.
+   * - M4
+     - major
+     - The S11 and K budgets were held at fast (ff with bcs passives), and nothing ran ff at
+       1.32 V and -40 C with wcs passives, where higher resistors raise the gain and the Miller
+       capacitance.
+     - The crossing is in ``make crossings`` with the ac, pad and sparam benches, beside the
+       other five crossings. On the redrawn core S11 is -7.45 dB there, -6.92 dB with 50 fF at
+       rfin, and K is 1.13.
+     - ``make crossings`` (``doc/crossings.md``).

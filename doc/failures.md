@@ -610,3 +610,110 @@ every corner, which leaves -7.239 dB at fast, 0.011 dB short of the plan's margi
 follow the sizes. A second drawing raised CC2P 1 um further from RD's vdd riser. It moved 0.5 fF
 of rfin's coupling and 0.3 fF of g2p's from vdd onto vss, and no figure moved by more than 0.001
 dB, so it was dropped.
+
+## rfout loop's OTA out of saturation at slow
+
+The mc bench now prints, for each sample, the margin of the OTA's NMOS output device (xmlb)
+above V_DSAT and rfout against the set point. On the drawn core before the margin retune, xmlb
+was in triode in all 40 samples at slow (-0.054 to -0.003 V), with vbp down to 0.114 V and rfout
+up to 15.4 mV under its set point (`signoff sim signoff/lna.toml mc --corner slow`). The loop
+still held rfout, but only because its gain had not yet collapsed. At the crossing ss, 1.08 V,
+85 C with bcs passives the margin was -0.037 V. The cause is xmlb at 2 um by 2 um and about
+1.5 uA, in moderate inversion with V_DSAT near 0.166 V at 85 C, against a vbp that has to sit
+near 0.15 V at slow for M2P to carry its share.
+
+A wider load alone does not fix it. The runs below are the bias, loop and mc benches on copies of
+the extracted netlist (a scratch configuration, not committed). xmlb's V_DSAT does not fall
+below about 0.13 V at 85 C however wide it is, and a wider load puts V(da) lower, which raises
+the systematic rfout error at the fast corners.
+
+| Load xmla, xmlb | margin_ota at slow, nominal (V) | Worst of 40 (V) | rfout error, 40 samples (mV) | rfout error at fast / fast_hot (mV) | Loop phase margin, least (deg) |
+|---|---|---|---|---|---|
+| 2u x 2u (as drawn) | -0.020 | -0.054 | -15.4 to -1.6 | 8.1 / 1.5 | 78.3 |
+| 16u x 2u | +0.011 | -0.024 | -4.9 to +4.2 | 17.1 / 14.6 | 76.5 |
+| 32u x 4u, xma1 and xma2 8u x 2u | +0.009 | -0.026 | -2.0 to +4.1 | 14.5 / 20.6 | 68.7 |
+| 64u x 4u, xma1 and xma2 8u x 2u | +0.010 | -0.025 | +4.7 to +10.4 | 15.9 / 53.5 | 66.5 |
+
+Fix: the 16u x 2u load, and vbp raised at slow through the retune of the next entry (M2P wider
+at 43 fingers, M2N narrower at a higher current density, and the set point at 0.44 vdd with
+RS2 at 27 um). On the redrawn core xmlb keeps at least 0.009 V in the worst of the 40 samples
+at slow and 0.018 V at the crossing, and rfout stays within 4 mV of the set point in every
+sample and 0.7 mV at the crossing (mc bench, and ac bench under `make crossings`). The price
+is the systematic offset at the fast corners, where rfout sits 17 mV above the set point at
+fast and 26 mV at ff, 1.32 V, 85 C with bcs passives, where the wide load leaves V(da) low. No
+row reads it, and M2N and M2P keep at least 0.27 V above V_DSAT there.
+
+## Margin budgets on the extracted core, three attempts each
+
+The margin retune ran on copies of the extracted netlist of the drawing before it, with fingers
+added or removed and the passives resized, so that the wiring stayed as extracted. When a coupler
+was resized, its bottom plate's capacitance on the gate net was scaled with Magic's Metal5
+coefficients, because without that a larger coupler looked about half as costly in S11 as it is.
+The runs went through a scratch configuration that points lna_core at the copy (`signoff sim ...
+--schematic`), with the ac, noise, sparam and an operating-point bench at the five corners and at
+the crossings ss, 1.08 V, 85 C, bcs and ff, 1.32 V, -40 C, wcs. None of these files is committed.
+Single moves came first, and they were close to linear, so a linear fit of every figure to them
+was searched for sets of moves, and each chosen set was then simulated. Every figure below is a
+simulation.
+
+The levers that counted, against the drawing before the retune (worst corner of each figure):
+
+| Move | Gain, slow (dB) | S11, worst (dB) | NF, typical (dB) | K, least |
+|---|---|---|---|---|
+| R_d l 4 to 5.6 um | +0.121 | -0.046 | -0.126 | +0.021 |
+| R_B l 12 um with I1 divided by 1.2 | -0.158 | +0.032 | -0.154 | -0.067 |
+| R_S2P as rppd 20u x 1u in place of rsil 2u x 5u | +0.126 | +0.024 | -0.049 | +0.003 |
+| R_S2P as rppd 20u x 1.5u | +0.039 | -0.084 | +0.019 | +0.097 |
+| gate feeds l 30 um | -0.001 | -0.003 | -0.056 | -0.004 |
+| M2P 42 fingers | +0.037 | +0.136 | -0.002 | +0.011 |
+| M2N 40 fingers at its density, replica moved | +0.121 | +0.393 | -0.095 | -0.054 |
+| R_L l 12.5 um | +0.068 | -0.001 | -0.001 | -0.014 |
+
+R_S2P was the one change that is not a resize. rsil's 3100 ppm/K puts its lowest resistance at
+the cold corners, where K is least, and its highest at the hot ones, where gain and NF are
+least, while rppd hardly moves. With rsil kept, the final sizes miss NF at slow (4.84 dB) and
+at the crossing (5.07 dB).
+
+| Attempt | Moved together | Gain, slow | Gain, ss bcs | Flatness | S11 | NF, typical | K, least |
+|---|---|---|---|---|---|---|---|
+| before | | 12.08 | 11.71 | 0.956 | -7.30 | 3.98 | 1.026 |
+| a2 | R_S2P rppd 20u x 1u, feeds 20u, CC2N 49u, CC2P 36u, R_L 9.5u, M2P 42, M2N 32 at 1.1 times the density, M3's current 1.2 times, OTA load 16u | 12.15 | 11.73 | 0.945 | -7.22 | 3.91 | 1.084 |
+| a4 | from a2: CC2N 45u, CC3 16u, R_S2P 1.2u, R_d 4.8u, feeds 30u, M3 8 fingers at 1.44 times | 12.11 | 11.68 | 0.946 | -7.26 | 3.87 | 1.121 |
+| a8 | M2N 30 at 1.08 times, M2P 44, M3 7 at 0.86 times, R_d 6.3u, R_B 9u with I1 1.11 times, R_L 10u, CC2P 30u, CC3 14u, R_S2P 0.95u, feeds 30u, RS2 27u | 12.19 | 11.73 | 0.943 | -7.29 | 3.90 | 1.116 |
+| a9b | a8 with R_L 10.4u, CC2P 32u, R_S2P 1u | 12.27 | 11.83 | 0.958 | -7.27 | 3.90 | 1.117 |
+
+a9b was drawn. On the redrawn core it gave 12.28 dB at slow but S11 of -7.24 dB at fast,
+0.011 dB short of its budget, because R_S2P's wide heads and M2P's longer gate strap put 11 fF
+more on g2p and g2pi (previous entry). M2P at 43 fingers took S11 at fast to -7.28 dB for
+0.017 dB of gain at slow, and that is the design: gain 13.75 / 12.26 / 13.57 / 14.77 / 13.08
+dB, S11 -7.60 / -7.91 / -8.04 / -7.28 / -7.35 dB and NF 3.89 / 4.72 / 3.29 / 3.17 / 4.38 dB at
+typical / slow / slow_cold / fast / fast_hot (`signoff sim signoff/lna.toml ac` and `noise`,
+extracted core).
+
+Three budgets still miss. Each was attacked in three or more attempts from a8 or a9b (copies of
+the extracted netlist as above), and each can be met alone only by giving up another:
+
+| Budget | Attempts | Best | What the best costs |
+|---|---|---|---|
+| Gain at least 12.0 dB at ss, 1.08 V, 85 C, bcs | u_x1, u_x2, u_x3, t_g1 (and t_g2, t_g3, t_x1) | 12.09 dB (t_g1: M2N 32, M2P 43, CC2N 45u, CC2P 34u, CC3 12u, R_L 11u, R_d 6u, R_S2P 0.75u) | S11 -7.11 dB, K 1.018 at ff, 1.32 V, -40 C, wcs, flatness 0.980 dB |
+| Flatness at most 0.9 dB | u_f3, u_f4, u_f1, t_f1 (and u_f2, t_f2, t_f3) | 0.896 dB (u_f4: R_L 8.9u, R_d 5.7u, CC2P 36u, M2N's current 1.19 times, R_S2P 1.2u) | gain 12.08 dB at slow, S11 -7.13 dB, NF 5.04 dB at the crossing |
+| NF at most 3.75 dB at typical | u_n1, u_n2, u_n3, t_n1 (and t_n2) | 3.69 dB (t_n1: R_B 10u with I1 as before, M3 9 fingers at 1.19 times, R_d 6.9u, R_L 9u, M2N 34, M2P 45, CC2N 37u, CC2P 26u, R_S2P 0.75u) | gain 12.02 dB at slow, S11 -7.20 dB, flatness 0.967 dB |
+
+Gain at the crossing and flatness pull against each other directly through R_L and the output
+pole, since the crossing's low resistors cost gain while the cold wcs corners tilt the band. NF
+at typical comes from R_B and R_d, which the gain at slow and the vg1 window pay for. So the
+three and the met budgets of S11 and K share one margin, and the design spends it on gain at the
+five corners, S11 and K. The missed budgets stand in signoff/pending with these best figures.
+
+## Gain fault too small once the margins stood
+
+The planted gain fault entered CG1 at 15 um a side. After the margin retune it moved gain at slow
+only from 12.28 to 12.15 dB on the redrawn core, inside the row, so `signoff run signoff/lna.toml
+--only faults` reported it uncaught. A fault has to move its figure by more than twice the margin
+of its row, and gain at slow has 0.26 dB. The slip is now CG1 at 4.5 um a side (45 typed as 4.5),
+which moves gain at slow from 12.26 to 11.63 dB. The layout script placed CG1's plate from a
+fixed bottom edge with its g1 tab 6 um up, so a plate under about 8 um left that tab off the
+plate and LVS failed. Fix: a plate too small to reach from the vss run to the g1 tab now sits at
+the g1 tab, and a Metal5 strap takes its vss tab down to the vss run. The drawing at 45 um is
+unchanged. The noise fault, RG3 at 0.5 um, moves NF at typical by 0.34 dB against a margin of
+0.11 dB and stays as it was. `signoff run signoff/lna.toml --only faults` catches both.

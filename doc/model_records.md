@@ -9,17 +9,17 @@ From `signoff sim signoff/lna.toml model --corner typical` (extracted core).
 
 | Figure | Value |
 |---|---|
-| a1_db | 13.92 |
-| a1_phase_deg | 128.7 |
-| h_in_db | -7.675 |
-| nf_db | 3.923 |
-| a1_fit_db | 13.91 |
-| a3 | 92.63 |
-| model_p1db_dbm | -10.69 |
-| validation_dbm | -13.58 |
-| transistor_gain_db | 13.39 |
-| model_gain_db | 13.4 |
-| gain_error_db | 0.006145 |
+| a1_db | 14.16 |
+| a1_phase_deg | 129.3 |
+| h_in_db | -7.727 |
+| nf_db | 3.825 |
+| a1_fit_db | 14.15 |
+| a3 | 104.5 |
+| model_p1db_dbm | -11.04 |
+| validation_dbm | -13.93 |
+| transistor_gain_db | 13.63 |
+| model_gain_db | 13.64 |
+| gain_error_db | 0.01802 |
 
 ## Compression
 
@@ -27,23 +27,23 @@ Transistor gains are taken over 60 to 62 ns, the model bench's window, and again
 
 | Input (dBm) | Model gain (dB) | Transistor gain (dB) | Transistor gain, later window (dB) | Model less transistor (dB) |
 |---|---|---|---|---|
-| -30 | 13.91 | 13.88 | 13.88 | 0.02 |
-| -24 | 13.88 | 13.86 | 13.86 | 0.02 |
-| -20 | 13.81 | 13.79 | 13.79 | 0.01 |
-| -17 | 13.70 | 13.69 | 13.69 | 0.01 |
-| -14 | 13.47 | 13.44 | 13.44 | 0.02 |
-| -12 | 13.19 | 13.13 | 13.11 | 0.06 |
-| -10 | 12.74 | 12.59 | 12.55 | 0.14 |
-| -8 | 11.96 | 11.76 | 11.70 | 0.20 |
-| -6 | 10.57 | 10.60 | 10.54 | -0.03 |
+| -30 | 14.15 | 14.13 | 14.13 | 0.02 |
+| -24 | 14.11 | 14.10 | 14.10 | 0.02 |
+| -20 | 14.04 | 14.03 | 14.03 | 0.01 |
+| -17 | 13.92 | 13.91 | 13.91 | 0.01 |
+| -14 | 13.67 | 13.64 | 13.64 | 0.03 |
+| -12 | 13.37 | 13.29 | 13.30 | 0.08 |
+| -10 | 12.87 | 12.70 | 12.72 | 0.16 |
+| -8 | 12.01 | 11.81 | 11.84 | 0.20 |
+| -6 | 10.46 | 10.59 | 10.63 | -0.14 |
 
 ## Compression and intercept points
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Input 1 dB compression point (dBm) | -10.70 | -11.09 |
-| IIP3, upper product (dBm) | -1.08 | 0.44 |
-| IIP3, lower product (dBm) | -1.09 | |
+| Input 1 dB compression point (dBm) | -11.03 | -11.46 |
+| IIP3, upper product (dBm) | -1.43 | -0.16 |
+| IIP3, lower product (dBm) | -1.44 | |
 
 The model's two tones are -30 dBm each at 5.4 and 5.5 GHz, as in the iip3 bench, and its compression points are read off its own curve, against its gain at the lowest level. The transistors' 1 dB point is interpolated between the single tones against the gain at the lowest of them.
 
@@ -51,8 +51,8 @@ The model's two tones are -30 dBm each at 5.4 and 5.5 GHz, as in the iip3 bench,
 
 | Run | Result |
 |---|---|
-| `signoff sim signoff/lna.toml model --corner typical --out build/model/records/bench` | passed, gain_error_db = 0.006145 |
-| `signoff sim signoff/lna.toml iip3 --corner typical --out build/model/records/iip3` | passed, iip3_dbm = 0.4431 (extracted core) |
+| `signoff sim signoff/lna.toml model --corner typical --out build/model/records/bench` | passed, gain_error_db = 0.01802 |
+| `signoff sim signoff/lna.toml iip3 --corner typical --out build/model/records/iip3` | passed, iip3_dbm = -0.1592 (extracted core) |
 | ngspice on build/model/records/transistor/tone_70.sp (-30 dBm, extracted core) | passed |
 | ngspice on build/model/records/transistor/tone_76.sp (-24 dBm, extracted core) | passed |
 | ngspice on build/model/records/transistor/tone_80.sp (-20 dBm, extracted core) | passed |
