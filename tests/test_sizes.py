@@ -2,6 +2,8 @@ import pathlib
 import subprocess
 import sys
 
+import pytest
+
 SCRIPT = pathlib.Path(__file__).parents[1] / "layout" / "sizes.py"
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -57,31 +59,16 @@ def test_known_probes(tmp_path):
         assert line in lines
 
 
-def test_missing_device_fails(tmp_path):
-    done, output = run(tmp_path, "tcl", CASES / "sizes_missing.spice")
+@pytest.mark.parametrize("form, netlists, message", [
+    ("tcl", ["sizes_missing.spice"], "no device RG3"),
+    ("probes", ["sizes_known.spice", "no_such_netlist.spice"], "no_such_netlist.spice"),
+    ("tcl", ["sizes_garbled.spice"], "'2O0u' is not a number"),
+    ("tcl", ["sizes_truncated.spice"], "lna_core has no .ends"),
+])
+def test_bad_netlist_fails(tmp_path, form, netlists, message):
+    done, output = run(tmp_path, form, *(CASES / name for name in netlists))
     assert done.returncode != 0
-    assert "no device RG3" in done.stderr
-    assert not output.exists()
-
-
-def test_missing_netlist_fails(tmp_path):
-    done, output = run(tmp_path, "probes", CASES / "sizes_known.spice", CASES / "no_such_netlist.spice")
-    assert done.returncode != 0
-    assert "no_such_netlist.spice" in done.stderr
-    assert not output.exists()
-
-
-def test_garbled_value_fails(tmp_path):
-    done, output = run(tmp_path, "tcl", CASES / "sizes_garbled.spice")
-    assert done.returncode != 0
-    assert "'2O0u' is not a number" in done.stderr
-    assert not output.exists()
-
-
-def test_truncated_netlist_fails(tmp_path):
-    done, output = run(tmp_path, "tcl", CASES / "sizes_truncated.spice")
-    assert done.returncode != 0
-    assert "lna_core has no .ends" in done.stderr
+    assert message in done.stderr
     assert not output.exists()
 
 
