@@ -679,3 +679,9 @@ fix column are from the redrawn core, extracted, with lna_bias as its schematic.
        other five crossings. On the redrawn core S11 is -7.45 dB there, -6.92 dB with 50 fF at
        rfin, and K is 1.13.
      - ``make crossings`` (``doc/crossings.md``).
+   * - M5
+     - minor
+     - No document named the device option. With rfmode=1 on the core's transistors, NF at
+       typical exceeds 4.0 dB.
+     - The datasheet and README name rfmode=0 and state that rfmode=1 fails NF at typical.
+     - No bench runs rfmode=1.

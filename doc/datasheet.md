@@ -76,8 +76,10 @@ supply and the hot end, where the drops across the resistors leave the least hea
 Every row of `signoff/lna.limits.toml` and `signoff/lna_core.limits.toml` is listed at its
 corners. Each row has a line for the drawn core and a line for the schematics where both were
 run. The Source column gives the netlist that the run simulated: extracted means lna_core from
-its extracted layout, and lna_bias always runs from its schematic. The model row compares the
-real-number model with the netlist named after it. The gain rows are measured from the rfin pin
+its extracted layout, and lna_bias always runs from its schematic. Every transistor runs the
+kit's default sg13_lv model (rfmode=0), which has no gate resistance. With the kit's RF option
+(rfmode=1) on the core's transistors, NF at typical exceeds the specification's 4.0 dB. The
+model row compares the real-number model with the netlist named after it. The gain rows are measured from the rfin pin
 to the mixer model (120 fF in parallel with 1 kOhm). Stretch rows gate nothing. A row that
 misses is listed in `signoff/pending` with its reason.
 
